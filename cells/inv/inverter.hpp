@@ -1,0 +1,81 @@
+#pragma once
+
+#include "udm/row.hpp"
+
+#include <string>
+
+namespace udm {
+
+struct InverterSize {
+    int sites = 3;
+    int p_fingers = 2;
+    Coord p_width = 1000;
+    int n_fingers = 2;   // at most p_fingers; n gates sit under the first p gates
+    Coord n_width = 650;
+};
+
+// fingers with sources on the rails, drains joined by an li1 bar in the middle band,
+// every gate on one poly bar with its contact at the left end
+inline Cell inverter(const std::string& name, const InverterSize& size)
+{
+    using namespace row;
+    Cell cell(name, size.sites);
+    cell.port("A", Direction::input, Use::signal);
+    supplies(cell);
+    cell.port("Y", Direction::output, Use::signal);
+    frame(cell);
+
+    const Coord x0 = 135;
+    auto regions = [](int fingers, const std::string& rail, std::string& across) {
+        std::vector<std::string> nets;
+        across.clear();
+        for (int i = 0; i <= fingers; ++i) {
+            nets.push_back(i % 2 ? "Y" : rail);
+            across.push_back(i % 2 ? 'x' : 'y');
+        }
+        return nets;
+    };
+
+    MosSpec pspec{'p', x0, size.p_width, {}, -1, {}};
+    pspec.regions = regions(size.p_fingers, "VPWR", pspec.across);
+    MosSpec nspec{'n', x0, size.n_width, {}, -1, {}};
+    nspec.regions = regions(size.n_fingers, "VGND", nspec.across);
+    // one contact under the gate contact, so that the source li1 clears the A pad
+    nspec.cuts = {1};
+    const MosRow p = mos_row(cell, pspec);
+    const MosRow n = mos_row(cell, nspec);
+
+    // sources to the rails
+    for (std::size_t i = 0; i < p.strips.size(); i += 2)
+        cell.rect("li1", p.strips[i].x0, p.strips[i].y0, p.strips[i].x1, height, "VPWR");
+    for (std::size_t i = 0; i < n.strips.size(); i += 2)
+        cell.rect("li1", n.strips[i].x0, 0, n.strips[i].x1, n.strips[i].y1, "VGND");
+
+    // drains down and up to the bar, as narrow as their contacts
+    const Coord bar_y0 = gate_cut_y0;
+    const Coord bar_y1 = gate_cut_y1;
+    auto column = [](const Rect& strip) { return strip.x0 + li_cut_end; };
+    for (std::size_t i = 1; i < p.strips.size(); i += 2)
+        cell.rect("li1", column(p.strips[i]), bar_y0, column(p.strips[i]) + cut, p.strips[i].y1, "Y");
+    for (std::size_t i = 1; i < n.strips.size(); i += 2)
+        cell.rect("li1", column(n.strips[i]), n.strips[i].y0, column(n.strips[i]) + cut, bar_y1, "Y");
+    const Coord first_drain = column(p.strips[1]);
+    const Coord last_drain = column(p.strips[p.strips.size() % 2 ? p.strips.size() - 2 : p.strips.size() - 1]);
+    cell.rect("li1", first_drain, bar_y0, last_drain + cut, bar_y1, "Y");
+
+    // gates
+    const Coord poly_bar_y0 = gate_cut_y0 + 10;
+    const Coord poly_bar_y1 = gate_cut_y1 - 10;
+    for (std::size_t i = 0; i < p.gates.size(); ++i) {
+        const Coord bottom = i < n.gates.size() ? n.gates[i].y1 : poly_bar_y0;
+        cell.rect("poly", p.gates[i].x0, bottom, p.gates[i].x1, p.gates[i].y0);
+    }
+    cell.rect("poly", p.gates.front().x0, poly_bar_y0, p.gates.back().x1, poly_bar_y1);
+    const Rect a = gate_contact(cell, first_drain - 170 - cut / 2, "A");
+
+    cell.pin("A", "li1", a.x0, 1105, a.x1, 1275);
+    cell.pin("Y", "li1", first_drain, 1105, first_drain + cut, 1275);
+    return cell;
+}
+
+}  // namespace udm

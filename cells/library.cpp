@@ -1,0 +1,14 @@
+#include "library.hpp"
+
+namespace udm {
+
+const std::vector<Entry>& library()
+{
+    static const std::vector<Entry> cells = {
+        {"udm_inv_1", udm_inv_1},
+        {"udm_inv_4", udm_inv_4},
+    };
+    return cells;
+}
+
+}  // namespace udm

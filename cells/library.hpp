@@ -1,0 +1,22 @@
+#pragma once
+
+#include "udm/cell.hpp"
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace udm {
+
+Cell udm_inv_1();
+Cell udm_inv_4();
+
+struct Entry {
+    std::string name;
+    std::function<Cell()> build;
+};
+
+// every cell of the library, in release order
+const std::vector<Entry>& library();
+
+}  // namespace udm

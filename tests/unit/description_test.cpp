@@ -1,0 +1,166 @@
+#include "support.hpp"
+
+#include "udm/writers.hpp"
+
+#include <gtest/gtest.h>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// the description is refused, the message names the cell and the item, and no view is written
+void expect_refused(const udm::Cell& cell, const std::string& item)
+{
+    const fs::path dir = test::fresh_dir("refused_" + cell.name());
+    try {
+        udm::write_views(cell, dir.string());
+        FAIL() << "accepted; expected a refusal naming " << item;
+    } catch (const udm::DescriptionError& e) {
+        const std::string message = e.what();
+        EXPECT_NE(message.find(cell.name()), std::string::npos) << message;
+        EXPECT_NE(message.find(item), std::string::npos) << message;
+    }
+    EXPECT_TRUE(fs::is_empty(dir)) << "a view was written for a refused description";
+}
+
+void expect_written(const udm::Cell& cell)
+{
+    const fs::path dir = test::fresh_dir("written_" + cell.name());
+    ASSERT_NO_THROW(udm::write_views(cell, dir.string()));
+    for (const char* kind : {"gds", "mag", "lef"})
+        EXPECT_TRUE(fs::exists(dir / kind / (cell.name() + "." + kind))) << kind;
+}
+
+}  // namespace
+
+TEST(Description, SmallCellIsWritten) { expect_written(test::small_cell()); }
+
+TEST(Description, OnGridCoordinateIsAccepted)
+{
+    auto cell = test::small_cell("t_grid_ok");
+    cell.rect("li1", 270, 1325, 445, 1500, "A");
+    expect_written(cell);
+}
+
+TEST(Description, OneNanometreOffGridIsRefused)
+{
+    auto cell = test::small_cell("t_grid_1nm");
+    cell.rect("li1", 270, 1325, 441, 1500, "A");
+    expect_refused(cell, "off-grid point (441, 1325)");
+}
+
+TEST(Description, HalfGridOffIsRefused)
+{
+    auto cell = test::small_cell("t_grid_3nm");
+    cell.rect("met1", 100, 600, 400, 903, "A");
+    expect_refused(cell, "off-grid");
+}
+
+TEST(Description, UnknownLayerIsRefused)
+{
+    auto cell = test::small_cell("t_layer");
+    cell.rect("li2", 270, 1325, 440, 1500, "A");
+    expect_refused(cell, "unknown layer 'li2'");
+}
+
+TEST(Description, LayerNameIsCaseSensitive)
+{
+    auto cell = test::small_cell("t_layer_case");
+    cell.rect("Met1", 270, 1325, 440, 1500, "A");
+    expect_refused(cell, "unknown layer 'Met1'");
+}
+
+TEST(Description, PinOnlyLayerIsRefusedAsShape)
+{
+    auto cell = test::small_cell("t_pwell");
+    cell.rect("pwell", 0, 0, 460, 460);
+    expect_refused(cell, "pwell");
+}
+
+TEST(Description, UnknownNetIsRefused)
+{
+    auto cell = test::small_cell("t_net");
+    cell.rect("li1", 270, 1325, 440, 1500, "Z");
+    expect_refused(cell, "unknown net 'Z'");
+}
+
+TEST(Description, RoutingShapeWithoutNetIsRefused)
+{
+    auto cell = test::small_cell("t_nonet");
+    cell.rect("met1", 100, 600, 400, 900);
+    expect_refused(cell, "has no net");
+}
+
+TEST(Description, ManhattanPolygonIsAccepted)
+{
+    auto cell = test::small_cell("t_ell");
+    cell.polygon("li1", {{270, 1325}, {440, 1325}, {440, 1600}, {700, 1600}, {700, 1770}, {270, 1770}}, "A");
+    expect_written(cell);
+}
+
+TEST(Description, PolygonOneGridStepOffManhattanIsRefused)
+{
+    auto cell = test::small_cell("t_slant");
+    cell.polygon("li1", {{270, 1325}, {440, 1325}, {440, 1600}, {700, 1605}, {700, 1770}, {270, 1770}}, "A");
+    expect_refused(cell, "non-Manhattan edge (440, 1600) to (700, 1605)");
+}
+
+TEST(Description, PinFlushWithItsShapeIsAccepted)
+{
+    auto cell = test::small_cell("t_pin_flush");
+    cell.pin("A", "li1", 270, 995, 440, 1325);
+    expect_written(cell);
+}
+
+TEST(Description, PinOneGridStepPastItsShapeIsRefused)
+{
+    auto cell = test::small_cell("t_pin_past");
+    cell.pin("A", "li1", 270, 995, 445, 1325);
+    expect_refused(cell, "pin A on li1 has no shape");
+}
+
+TEST(Description, PinOnAnotherNetIsRefused)
+{
+    auto cell = test::small_cell("t_pin_net");
+    cell.pin("VGND", "li1", 270, 1105, 440, 1275);
+    expect_refused(cell, "pin VGND on li1 has no shape");
+}
+
+TEST(Description, PinWithoutAnyShapeIsRefused)
+{
+    auto cell = test::small_cell("t_pin_air");
+    cell.pin("A", "met2", 270, 1105, 440, 1275);
+    expect_refused(cell, "pin A on met2 has no shape");
+}
+
+TEST(Description, PortWithoutPinIsRefused)
+{
+    auto cell = test::small_cell("t_port");
+    cell.port("Y", udm::Direction::output, udm::Use::signal);
+    cell.rect("li1", 900, 995, 1070, 1325, "Y");
+    expect_refused(cell, "port Y has no pin");
+}
+
+TEST(Description, ContactFlushWithLi1IsAccepted)
+{
+    auto cell = test::small_cell("t_licon_in");
+    cell.rect("poly", 600, 995, 870, 1325);
+    cell.rect("licon1", 650, 1075, 820, 1245, "A");
+    cell.rect("li1", 650, 995, 820, 1325, "A");
+    expect_written(cell);
+}
+
+TEST(Description, ContactOneGridStepOutsideLi1IsRefused)
+{
+    auto cell = test::small_cell("t_licon_out");
+    cell.rect("poly", 600, 995, 870, 1325);
+    cell.rect("licon1", 650, 1075, 820, 1245, "A");
+    cell.rect("li1", 650, 995, 815, 1325, "A");
+    expect_refused(cell, "licon1 outside li1");
+}
+
+TEST(Description, ZeroWidthCellIsRefused)
+{
+    udm::Cell cell("t_empty", 0);
+    expect_refused(cell, "width of 0 sites");
+}
