@@ -31,7 +31,8 @@ std::string lef_view(const Cell& cell, const MergedCell& m)
 {
     std::ostringstream out;
     const std::string& name = cell.name();
-    out << "VERSION 5.8 ;\n"
+    out << "# written by udmgen from the description of " << name << "\n"
+        << "VERSION 5.8 ;\n"
         << "BUSBITCHARS \"[]\" ;\n"
         << "DIVIDERCHAR \"/\" ;\n"
         << "MACRO " << name << "\n"

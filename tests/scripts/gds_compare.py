@@ -1,10 +1,4 @@
-"""Compare a GDS with the shape list that the test wrote from the same description.
-
-usage: gds_compare.py SHAPES GDS
-SHAPES lines: 'BOX layer datatype x y x y ...' (an outline in nm),
-'TEXT layer datatype x y name'. Exit 0 when every layer holds exactly the
-described shapes and every label is present, 1 on a difference, 2 on bad input.
-"""
+"""Compare a GDS with the shape list written from the same description (exit 1 on a difference, 2 on bad input)."""
 import sys
 
 import klayout.db as db

@@ -1,8 +1,4 @@
-"""XOR of two GDS files, layer by layer, over the polygons of their single top cells.
-
-usage: gds_xor.py A.gds B.gds
-Exit 0 when every layer is equal, 1 on a difference, 2 on an unreadable file.
-"""
+"""Layer-by-layer XOR of two single-cell GDS files (exit 1 on a difference, 2 on bad input)."""
 import sys
 
 import klayout.db as db

@@ -1,0 +1,43 @@
+CELLS := udm_inv_1 udm_inv_4
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PYTHON_EXE PDK_ROOT PDK
+
+JOBS := $(shell nproc)
+BUILD := build
+CONFIG := signoff/udmon.toml
+STAGE_SECONDS := $(BUILD)/stage_seconds
+
+# echo the command, run it, and append the stage name and its seconds even when it fails
+define timed
+@mkdir -p $(BUILD); echo '$(2)'; start=$$(date +%s); $(2); status=$$?; \
+echo '$(1)' $$(( $$(date +%s) - start )) >> $(STAGE_SECONDS); exit $$status
+endef
+
+# prerequisites run in the order written, because check needs the tests before the sign-off
+.NOTPARALLEL:
+.PHONY: all udmgen views extract signoff test check clean
+
+all: signoff
+
+udmgen:
+	$(call timed,build,cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build $(BUILD)/cmake -j$(JOBS))
+
+views: udmgen
+	$(call timed,views,$(BUILD)/bin/udmgen --out $(BUILD) $(CELLS))
+
+extract: views
+	$(call timed,extract,signoff extract $(CONFIG))
+
+signoff: extract
+	$(call timed,signoff,signoff run $(CONFIG))
+
+test: udmgen
+	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure)
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,13 @@
+udm_inv_1 and udm_inv_4 sizing candidates at ss
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../cells/inv/udm_inv_1.spice
+.include ../../cells/inv/udm_inv_4.spice
+
+.temp 100
+.param vdd=1.6
+.options noinit
+.include inverters.sp
+
+.end

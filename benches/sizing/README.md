@@ -1,18 +1,21 @@
 # Inverter sizing
 
-The deck inv_tt.sp places candidate sizings of udm_inv_1 and udm_inv_4 side by side in one transient, together with the chosen schematics from cells/inv/ and the kit cells sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__inv_4. Every inverter is driven by the same ideal input, a straight ramp from 0 to 1.8 V in 133.3 ps (80 ps from 20 % to 80 %). The 1x cells drive 10 fF and the 4x cells drive 40 fF. Delays are measured from 50 % of the input to 50 % of the output, and rise means Y rising. Imbalance is the difference between rise and fall delay divided by their mean. The corner is tt at 1.80 V and 25 C, and every device is simulated from its schematic without parasitics.
+The deck inv_tt.sp, through inverters.sp, places candidate sizings of udm_inv_1 and udm_inv_4 side by side in one transient, together with the chosen schematics from cells/inv/ and the kit cells sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__inv_4. Every inverter is driven by the same ideal input, a straight ramp from 0 to 1.8 V in 133.3 ps (80 ps from 20 % to 80 %). The 1x cells drive 10 fF and the 4x cells drive 40 fF. Delays are measured from 50 % of the input to 50 % of the output, and rise means Y rising. Imbalance is the difference between rise and fall delay divided by their mean. The corner is tt at 1.80 V and 25 C, and every device is simulated from its schematic without parasitics.
 
 ## Running
 
 ```
 OMP_NUM_THREADS=1 ngspice -b benches/sizing/inv_tt.sp
+OMP_NUM_THREADS=1 ngspice -b benches/sizing/inv_ss.sp
 ```
+
+inv_ss.sp runs the same candidates at ss (1.60 V, 100 C), with delays at half that supply. The sizes were chosen at tt alone.
 
 `PDK_ROOT` must be set, because ngspice expands it in the `.lib` and `.include` paths of the deck. The deck can be run from any directory, because the cell schematics are included relative to it. A run takes about 10 s, most of it for loading the models. The measurements are printed first, then one line for each sweep point with its sizes as read back from the simulated devices, then one line for each cell.
 
 ## Results
 
-The chosen sizes and the kit cells, from this sweep at tt on the schematic, before extraction:
+The chosen sizes and the kit cells, from inv_tt.sp on the schematic, before extraction:
 
 | cell | p fingers x W (um) | n fingers x W (um) | load | rise (ps) | fall (ps) | imbalance | mean (ps) |
 |---|---|---|---|---|---|---|---|
@@ -24,3 +27,14 @@ The chosen sizes and the kit cells, from this sweep at tt on the schematic, befo
 udm_inv_1 takes the full p width in both fingers and balances with a single n finger (point s8). The narrower p of points s1 to s6 also balances, but with a mean delay only 3 % under the kit cell's.
 
 Six sites, the most that the area limit of 1.3 times the kit's inv_4 allows, hold five p fingers at the contacted pitch of the row template. udm_inv_4 therefore has 2.5 times the p width of udm_inv_1, not four times, and balances with three n fingers of 0.45 um (point s13). The balanced cell is about 10 % slower than the kit's inv_4 at 40 fF, because the kit cell's fast fall comes from an n width that balance does not allow. Four n fingers at the minimum width make the fall faster but leave an imbalance of 14.7 % (point s10). With an odd n finger count, one end of the n diffusion is Y rather than VGND.
+
+The same cells in inv_ss.sp:
+
+| cell | load | rise (ps) | fall (ps) | imbalance | mean (ps) |
+|---|---|---|---|---|---|
+| udm_inv_1 | 10 fF | 101.2 | 114.3 | 12.1 % | 107.8 |
+| udm_inv_4 | 40 fF | 132.1 | 154.7 | 15.8 % | 143.4 |
+| sky130_fd_sc_hd__inv_1 | 10 fF | 156.3 | 91.6 | 52.3 % | 124.0 |
+| sky130_fd_sc_hd__inv_4 | 40 fF | 156.3 | 91.6 | 52.3 % | 124.0 |
+
+At ss the n devices lose more drive than the hvt p devices, so both cells fall late and miss the 10 % imbalance target there. Sizes centred between tt and ss, set on the extracted netlists, are still to come.

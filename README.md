@@ -1,0 +1,51 @@
+# udmon
+
+udmon is a standard-cell library for sky130A and a process-monitor block built from it. The cells are the logic gates, the toggle flip-flop with preset and clear and the 2-to-4 address decoder of the thesis "An Efficient Architecture of 8-bit CMOS Analog-to-digital Converter" (Chapter 3), re-sized so that every output rises and falls in the same time, plus a header power switch and an always-on buffer. Every cell fits the rows of sky130_fd_sc_hd, so udmon cells and kit cells abut in one row and share the kit's tap cells. The monitor block holds one ring oscillator for each gate type, divides each ring down and selects one source onto a single pad net.
+
+Each cell is described once, in C++17, and the project's geometry core turns the description into GDS, a Magic .mag and a LEF abstract. The schematic (SPICE) and the Verilog model of a cell are written separately and are never derived from the layout. Sign-off is done by the machine's `signoff` command on signoff/udmon.toml.
+
+## Building and checking
+
+| command | what it does |
+|---|---|
+| `make` | builds udmgen with CMake, writes the views of every cell, extracts them with `signoff extract` and runs `signoff run signoff/udmon.toml` |
+| `make check` | runs the unit tests under CTest, then the same sign-off run |
+| `bash .ci/run` | on a fresh machine, installs what is missing, runs `make check` and prints the time of each stage against its budget |
+
+The targets `views`, `extract`, `signoff`, `test` and `clean` run single steps. The cells to build are set by `CELLS` in the Makefile.
+
+The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, the one list of unmet items. Rows keyed `udmon:` are matched by signoff against the failing checks, and a row under which nothing fails makes the run fail. Rows keyed `plan:` are the project's own and name each planned cell, ring, bench, fault and document that is not built yet. `SIGNOFF FAIL` and `SIGNOFF ERROR` make `make` and CI fail.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| g++ (C++17), CMake, make | the geometry core and udmgen |
+| Boost (Boost.Polygon), GoogleTest | shape merging, unit tests |
+| Magic, Netgen, KLayout, ngspice | unit tests and sign-off |
+| Python with the klayout module, at `$PYTHON_EXE` (default /opt/eda/bin/python3) | unit tests |
+| sky130A in `$PDK_ROOT` (default /opt/pdk) | layers, rules, device models and kit cells |
+| `signoff` | DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and routed-block checks |
+
+## Outputs
+
+| path | contents |
+|---|---|
+| build/bin/udmgen | the layout generator |
+| build/gds/CELL.gds | GDS of each cell |
+| build/mag/CELL.mag | Magic view of each cell |
+| build/lef/CELL.lef | LEF abstract of each cell |
+| build/extracted/CELL.spice | netlist with parasitics from `signoff extract`, the one that is simulated |
+| build/signoff/udmon/report.json | verdict, figures and the items of every check, with each tool's log beside it |
+
+## Source layout
+
+| folder | contents |
+|---|---|
+| geometry/ | the C++17 geometry core |
+| cells/ | one folder per function (cells/inv/ holds udm_inv_1 and udm_inv_4), with each cell's description, schematic and Verilog model |
+| tools/ | udmgen |
+| tests/ | unit tests and their inputs |
+| benches/ | the SPICE benches |
+| signoff/ | udmon.toml and pending |
+| .ci/ | the CI script |
