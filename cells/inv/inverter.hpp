@@ -36,12 +36,18 @@ inline Cell inverter(const std::string& name, const InverterSize& size)
         return nets;
     };
 
-    MosSpec pspec{'p', x0, size.p_width, {}, -1, {}};
+    MosSpec pspec;
+    pspec.type = 'p';
+    pspec.x0 = x0;
+    pspec.w = size.p_width;
     pspec.regions = regions(size.p_fingers, "VPWR", pspec.across);
-    MosSpec nspec{'n', x0, size.n_width, {}, -1, {}};
+    MosSpec nspec;
+    nspec.type = 'n';
+    nspec.x0 = x0;
+    nspec.w = size.n_width;
     nspec.regions = regions(size.n_fingers, "VGND", nspec.across);
     // one contact under the gate contact, so that the source li1 clears the A pad
-    nspec.cuts = {1};
+    nspec.cuts.push_back(1);
     const MosRow p = mos_row(cell, pspec);
     const MosRow n = mos_row(cell, nspec);
 
@@ -73,7 +79,10 @@ inline Cell inverter(const std::string& name, const InverterSize& size)
     cell.rect("poly", p.gates.front().x0, poly_bar_y0, p.gates.back().x1, poly_bar_y1);
     const Rect a = gate_contact(cell, first_drain - 170 - cut / 2, "A");
 
-    cell.pin("A", "li1", a.x0, 1105, a.x1, 1275);
+    // the pad reaches back over the first li1 track, where a router can drop its mcon
+    const Coord track = site / 2 - cut / 2;
+    cell.rect("li1", track, a.y0, a.x1, a.y1, "A");
+    cell.pin("A", "li1", track, 1105, a.x1, 1275);
     cell.pin("Y", "li1", first_drain, 1105, first_drain + cut, 1275);
     return cell;
 }

@@ -38,3 +38,14 @@ The same cells in inv_ss.sp:
 | sky130_fd_sc_hd__inv_4 | 40 fF | 156.3 | 91.6 | 52.3 % | 124.0 |
 
 At ss the n devices lose more drive than the hvt p devices, so both cells fall late and miss the 10 % imbalance target there. Sizes centred between tt and ss, set on the extracted netlists, are still to come.
+
+## Check against the kit's Liberty
+
+The CTest cases sizing.kit_liberty_tt and sizing.kit_liberty_ss run each deck and hold the kit cells' rise and fall against the kit's own Liberty of that corner (sky130_fd_sc_hd__tt_025C_1v80 and sky130_fd_sc_hd__ss_100C_1v60), read at 80 ps and the deck's load. The kit's tables were made on its extracted layouts, not on these schematics, and lie up to 22 % from the decks, so the check allows 25 %. That still fails a doubled delay and a rise read as a fall.
+
+| cell | corner | rise, deck / Liberty (ps) | fall, deck / Liberty (ps) |
+|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt | 120.9 / 105.0 | 68.2 / 73.1 |
+| sky130_fd_sc_hd__inv_4 | tt | 120.9 / 124.3 | 68.2 / 70.9 |
+| sky130_fd_sc_hd__inv_1 | ss | 156.3 / 144.0 | 91.6 / 118.0 |
+| sky130_fd_sc_hd__inv_4 | ss | 156.3 / 180.1 | 91.6 / 114.4 |
