@@ -80,10 +80,11 @@ inline Cell inverter(const std::string& name, const InverterSize& size)
     const Rect a = gate_contact(cell, first_drain - 170 - cut / 2, "A");
 
     // the pad reaches back over the first li1 track, where a router can drop its mcon
-    const Coord track = site / 2 - cut / 2;
+    const Coord track = track_x(0) - cut / 2;
+    const Coord pin_y = track_y(3) - cut / 2;
     cell.rect("li1", track, a.y0, a.x1, a.y1, "A");
-    cell.pin("A", "li1", track, 1105, a.x1, 1275);
-    cell.pin("Y", "li1", first_drain, 1105, first_drain + cut, 1275);
+    cell.pin("A", "li1", track, pin_y, a.x1, pin_y + cut);
+    cell.pin("Y", "li1", first_drain, pin_y, first_drain + cut, pin_y + cut);
     return cell;
 }
 

@@ -159,6 +159,32 @@ TEST(Description, ContactOneGridStepOutsideLi1IsRefused)
     expect_refused(cell, "licon1 outside li1");
 }
 
+TEST(Description, ViaWithItsPadsIsAccepted)
+{
+    auto cell = test::small_cell("t_via");
+    cell.rect("met1", 600, 1000, 860, 1320, "A");
+    cell.rect("met2", 600, 1000, 860, 1320, "A");
+    udm::row::via(cell, 730, 1160, "A");
+    expect_written(cell);
+}
+
+TEST(Description, ViaOneGridStepShortOfMet2IsRefused)
+{
+    auto cell = test::small_cell("t_via_short");
+    cell.rect("met1", 600, 1000, 860, 1320, "A");
+    cell.rect("met2", 605, 1000, 860, 1320, "A");
+    udm::row::via(cell, 730, 1160, "A");
+    expect_refused(cell, "via without 55 nm");
+}
+
+TEST(Description, MconOutsideMet1IsRefused)
+{
+    auto cell = test::small_cell("t_mcon");
+    cell.rect("met1", 270, 1110, 440, 1320, "A");
+    udm::row::mcon(cell, 355, 1160, "A");
+    expect_refused(cell, "mcon outside li1 or met1");
+}
+
 TEST(Description, ZeroWidthCellIsRefused)
 {
     udm::Cell cell("t_empty", 0);

@@ -49,6 +49,10 @@ constexpr Coord poly_cut_end = 80;
 constexpr Coord via_cut = 150;
 constexpr Coord via_pad = 55;         // met1 and met2 past the via cut, at least
 
+// sky130_fd_sc_hd li1 and met1 tracks
+constexpr Coord track_x(int i) { return site / 2 + i * site; }
+constexpr Coord track_y(int j) { return 170 + j * 340; }
+
 // declares VGND VNB VPB VPWR, in the kit's order
 void supplies(Cell& cell);
 

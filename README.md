@@ -24,6 +24,7 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | Boost (Boost.Polygon), GoogleTest | shape merging, unit tests |
 | Magic, Netgen, KLayout, ngspice | unit tests and sign-off |
 | Python with the klayout module, at `$PYTHON_EXE` (default /opt/eda/bin/python3) | unit tests |
+| python3 | the sizing decks' check |
 | sky130A in `$PDK_ROOT` (default /opt/pdk) | layers, rules, device models and kit cells |
 | `signoff` | DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and routed-block checks |
 
@@ -45,7 +46,7 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | geometry/ | the C++17 geometry core |
 | cells/ | one folder per function (cells/inv/ holds udm_inv_1 and udm_inv_4), with each cell's description, schematic and Verilog model |
 | tools/ | udmgen |
-| tests/ | unit tests and their inputs |
-| benches/ | the SPICE benches |
+| tests/ | GoogleTest cases of the geometry core (tests/unit), the check of the sizing decks against the kit's Liberty (tests/sizing) and the scripts they call |
+| benches/ | the SPICE benches, among them the inverter sizing decks in benches/sizing |
 | signoff/ | udmon.toml and pending |
 | .ci/ | the CI script |
