@@ -1,8 +1,11 @@
 #include "support.hpp"
 
+#include "udm/merge.hpp"
 #include "udm/writers.hpp"
 
 #include <gtest/gtest.h>
+
+using namespace boost::polygon::operators;
 
 namespace fs = std::filesystem;
 
@@ -189,4 +192,17 @@ TEST(Description, ZeroWidthCellIsRefused)
 {
     udm::Cell cell("t_empty", 0);
     expect_refused(cell, "width of 0 sites");
+}
+
+TEST(Description, OutlineDirectionDoesNotMatter)
+{
+    auto forward = test::small_cell("t_ccw");
+    forward.polygon("met1", {{100, 600}, {400, 600}, {400, 900}, {100, 900}}, "A");
+    auto backward = test::small_cell("t_cw");
+    backward.polygon("met1", {{100, 600}, {100, 900}, {400, 900}, {400, 600}}, "A");
+    udm::PolygonSet a = udm::merge(forward).on("met1");
+    udm::PolygonSet b = udm::merge(backward).on("met1");
+    a ^= b;
+    EXPECT_TRUE(a.empty());
+    EXPECT_EQ(boost::polygon::area(udm::merge(backward).on("met1", "A")), 300 * 300);
 }
