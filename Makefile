@@ -35,7 +35,7 @@ signoff: extract
 	$(call timed,signoff,signoff run $(CONFIG))
 
 test: udmgen
-	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure)
+	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS))
 
 check: test signoff
 

@@ -18,6 +18,13 @@ std::string um(Coord v)
     return buf;
 }
 
+std::string um2(long long v)
+{
+    char buf[32];
+    std::snprintf(buf, sizeof buf, "%.6f", v / 1e6);
+    return buf;
+}
+
 std::string rect_line(const Rect& r)
 {
     return "RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;";
@@ -60,6 +67,13 @@ std::string lef_view(const Cell& cell, const MergedCell& m)
             << "    USE " << use << " ;\n";
         if (port.abutment)
             out << "    SHAPE ABUTMENT ;\n";
+        if (port.use == Use::signal) {
+            const AntennaArea area = antenna_area(m, port.name);
+            if (port.direction == Direction::input && area.gate > 0)
+                out << "    ANTENNAGATEAREA " << um2(area.gate) << " ;\n";
+            if (port.direction != Direction::input && area.diff > 0)
+                out << "    ANTENNADIFFAREA " << um2(area.diff) << " ;\n";
+        }
         out << "    PORT\n";
         for (const auto& info : layers()) {
             if (!pin_layers.count(info.name))

@@ -244,3 +244,53 @@ PolygonSet grown(const PolygonSet& set, Coord by)
 }
 
 }  // namespace udm
+
+namespace udm {
+
+namespace {
+
+std::vector<PolygonSet> pieces(const PolygonSet& set)
+{
+    std::vector<gtl::polygon_90_with_holes_data<Coord>> raw;
+    set.get(raw);
+    std::vector<PolygonSet> out;
+    for (const auto& poly : raw) {
+        PolygonSet one;
+        one.insert(poly);
+        out.push_back(one);
+    }
+    return out;
+}
+
+bool touches(const PolygonSet& a, const PolygonSet& b)
+{
+    PolygonSet both = a;
+    both &= b;
+    return !both.empty();
+}
+
+}  // namespace
+
+AntennaArea antenna_area(const MergedCell& merged, const std::string& net)
+{
+    PolygonSet contacts = merged.on("licon1");
+    contacts &= merged.on("li1", net);
+
+    AntennaArea out;
+    const PolygonSet diff = merged.on("diff");
+    for (const auto& poly : pieces(merged.on("poly"))) {
+        if (!touches(poly, contacts))
+            continue;
+        PolygonSet gate = poly;
+        gate &= diff;
+        out.gate += gtl::area(gate);
+    }
+    PolygonSet sides = diff;
+    sides -= merged.on("poly");
+    for (const auto& region : pieces(sides))
+        if (touches(region, contacts))
+            out.diff += gtl::area(region);
+    return out;
+}
+
+}  // namespace udm

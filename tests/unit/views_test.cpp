@@ -189,3 +189,29 @@ TEST(Library, EveryCellIsTested)
         names.push_back(entry.name);
     EXPECT_EQ(names, (std::vector<std::string>{"udm_inv_1", "udm_inv_4"}));
 }
+
+TEST(Antenna, InverterAreasMatchTheirFingers)
+{
+    // udm_inv_1: gates (2 x 1.00 + 0.52) x 0.15; drains 0.28 x 1.00 shared p and 0.265 x 0.52 end n
+    const std::string one = udm::lef_view(udm::udm_inv_1(), udm::merge(udm::udm_inv_1()));
+    EXPECT_NE(one.find("ANTENNAGATEAREA 0.378000 ;"), std::string::npos) << one;
+    EXPECT_NE(one.find("ANTENNADIFFAREA 0.417800 ;"), std::string::npos) << one;
+
+    // udm_inv_4: gates (5 x 1.00 + 3 x 0.45) x 0.15; drains (2 x 0.28 + 0.265) x (1.00 + 0.45)
+    const std::string four = udm::lef_view(udm::udm_inv_4(), udm::merge(udm::udm_inv_4()));
+    EXPECT_NE(four.find("ANTENNAGATEAREA 0.952500 ;"), std::string::npos) << four;
+    EXPECT_NE(four.find("ANTENNADIFFAREA 1.070250 ;"), std::string::npos) << four;
+}
+
+TEST(Antenna, OnlyPolyThatTheNetReachesCounts)
+{
+    auto cell = test::small_cell("t_antenna");
+    cell.rect("diff", 135, 235, 785, 655);
+    cell.rect("poly", 300, 105, 450, 995);    // reached by A through its pad
+    cell.rect("poly", 600, 105, 750, 785);    // floating
+    cell.rect("poly", 220, 995, 490, 1325);
+    cell.rect("licon1", 270, 1075, 440, 1245, "A");
+    const auto area = udm::antenna_area(udm::merge(cell), "A");
+    EXPECT_EQ(area.gate, 150LL * 420);
+    EXPECT_EQ(area.diff, 0);
+}

@@ -30,4 +30,12 @@ std::vector<std::vector<Point>> outlines(const PolygonSet& set);
 
 PolygonSet grown(const PolygonSet& set, Coord by);
 
+// gate area (poly over diff) and diffusion area (diff beside the gates) that a net's li1
+// reaches through licon1, in nm2; for the LEF antenna figures
+struct AntennaArea {
+    long long gate = 0;
+    long long diff = 0;
+};
+AntennaArea antenna_area(const MergedCell& merged, const std::string& net);
+
 }  // namespace udm
