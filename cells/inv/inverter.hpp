@@ -65,19 +65,22 @@ inline Cell inverter(const std::string& name, const InverterSize& size)
         cell.rect("li1", column(p.strips[i]), bar_y0, column(p.strips[i]) + cut, p.strips[i].y1, "Y");
     for (std::size_t i = 1; i < n.strips.size(); i += 2)
         cell.rect("li1", column(n.strips[i]), n.strips[i].y0, column(n.strips[i]) + cut, bar_y1, "Y");
+    std::size_t last = p.strips.size() - 1;
+    if (last % 2 == 0)
+        --last;
     const Coord first_drain = column(p.strips[1]);
-    const Coord last_drain = column(p.strips[p.strips.size() % 2 ? p.strips.size() - 2 : p.strips.size() - 1]);
+    const Coord last_drain = column(p.strips[last]);
     cell.rect("li1", first_drain, bar_y0, last_drain + cut, bar_y1, "Y");
 
     // gates
-    const Coord poly_bar_y0 = gate_cut_y0 + 10;
-    const Coord poly_bar_y1 = gate_cut_y1 - 10;
+    const Coord poly_bar_y0 = (gate_cut_y0 + gate_cut_y1 - gate_length) / 2;
+    const Coord poly_bar_y1 = poly_bar_y0 + gate_length;
     for (std::size_t i = 0; i < p.gates.size(); ++i) {
         const Coord bottom = i < n.gates.size() ? n.gates[i].y1 : poly_bar_y0;
         cell.rect("poly", p.gates[i].x0, bottom, p.gates[i].x1, p.gates[i].y0);
     }
     cell.rect("poly", p.gates.front().x0, poly_bar_y0, p.gates.back().x1, poly_bar_y1);
-    const Rect a = gate_contact(cell, first_drain - 170 - cut / 2, "A");
+    const Rect a = gate_contact(cell, first_drain - li_space - cut / 2, "A");
 
     // the pad reaches back over the first li1 track, where a router can drop its mcon
     const Coord track = track_x(0) - cut / 2;

@@ -42,6 +42,7 @@ constexpr Coord diff_cut_end = 60;    // and along it
 constexpr Coord cut_gate = 55;        // licon1 to gate
 constexpr Coord poly_space = 210;
 constexpr Coord li_cut_end = 80;      // li1 past licon1 on two opposite sides
+constexpr Coord li_space = 170;
 constexpr Coord gate_cut_y0 = 1075;   // poly licon1 row, inside the npc strip by 100
 constexpr Coord gate_cut_y1 = 1245;
 constexpr Coord poly_cut_side = 50;
@@ -65,7 +66,7 @@ struct MosSpec {
     Coord w = 0;                      // finger width
     std::vector<std::string> regions; // a net per diffusion region, "" where uncontacted
     Coord y0 = -1;                    // diffusion bottom; default: towards the rail
-    std::string across;               // 'x' for a region whose li1 passes its contacts sideways
+    std::string across;               // 'x' where a region's li1 reaches past its contacts sideways, not lengthways
     std::vector<int> cuts;            // most contacts in a region; 0 or missing: as many as fit
 };
 
