@@ -44,7 +44,7 @@ inline int run(const std::string& command, const std::filesystem::path& log)
     return WIFEXITED(status) ? WEXITSTATUS(status) : 128;
 }
 
-// the smallest legal cell: one site of frame with a label pin
+// two sites of row frame and an li1 pad for A
 inline udm::Cell small_cell(const std::string& name = "t_small")
 {
     udm::Cell cell(name, 2);
