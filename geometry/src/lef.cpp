@@ -30,8 +30,6 @@ std::string rect_line(const Rect& r)
     return "RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;";
 }
 
-const char* routing_layers[] = {"li1", "met1", "met2"};
-
 }  // namespace
 
 std::string lef_view(const Cell& cell, const MergedCell& m)
@@ -97,7 +95,10 @@ std::string lef_view(const Cell& cell, const MergedCell& m)
     }
 
     std::ostringstream obs;
-    for (const char* layer : routing_layers) {
+    for (const auto& info : layers()) {
+        if (!info.routing)
+            continue;
+        const std::string& layer = info.name;
         PolygonSet rest = m.on(layer);
         rest -= pinned[layer];
         const auto rects = rectangles(rest);
