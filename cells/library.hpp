@@ -10,6 +10,7 @@ namespace udm {
 
 Cell udm_inv_1();
 Cell udm_inv_4();
+Cell udm_nand2_1();
 
 struct Entry {
     std::string name;

@@ -179,7 +179,7 @@ TEST_P(LibraryCell, RebuildIsByteIdentical)
     }
 }
 
-INSTANTIATE_TEST_SUITE_P(Library, LibraryCell, testing::Values("udm_inv_1", "udm_inv_4"),
+INSTANTIATE_TEST_SUITE_P(Library, LibraryCell, testing::Values("udm_inv_1", "udm_inv_4", "udm_nand2_1"),
                          [](const auto& info) { return info.param; });
 
 TEST(Library, EveryCellIsTested)
@@ -187,7 +187,7 @@ TEST(Library, EveryCellIsTested)
     std::vector<std::string> names;
     for (const auto& entry : udm::library())
         names.push_back(entry.name);
-    EXPECT_EQ(names, (std::vector<std::string>{"udm_inv_1", "udm_inv_4"}));
+    EXPECT_EQ(names, (std::vector<std::string>{"udm_inv_1", "udm_inv_4", "udm_nand2_1"}));
 }
 
 TEST(Antenna, InverterAreasMatchTheirFingers)
@@ -201,6 +201,21 @@ TEST(Antenna, InverterAreasMatchTheirFingers)
     const std::string four = udm::lef_view(udm::udm_inv_4(), udm::merge(udm::udm_inv_4()));
     EXPECT_NE(four.find("ANTENNAGATEAREA 0.952500 ;"), std::string::npos) << four;
     EXPECT_NE(four.find("ANTENNADIFFAREA 1.070250 ;"), std::string::npos) << four;
+}
+
+TEST(Antenna, NandAreasLeaveOutTheStackNode)
+{
+    const std::string lef = udm::lef_view(udm::udm_nand2_1(), udm::merge(udm::udm_nand2_1()));
+    auto pin = [&lef](const std::string& name) {
+        const auto begin = lef.find("PIN " + name + "\n");
+        const auto end = lef.find("END " + name + "\n", begin);
+        return begin == std::string::npos || end == std::string::npos ? std::string() : lef.substr(begin, end - begin);
+    };
+
+    // each input: (1.00 + 0.50) x 0.15; Y: 0.28 x 1.00 shared p and 0.265 x 0.50 end n
+    EXPECT_NE(pin("A").find("ANTENNAGATEAREA 0.225000 ;"), std::string::npos) << lef;
+    EXPECT_NE(pin("B").find("ANTENNAGATEAREA 0.225000 ;"), std::string::npos) << lef;
+    EXPECT_NE(pin("Y").find("ANTENNADIFFAREA 0.412500 ;"), std::string::npos) << lef;
 }
 
 TEST(Antenna, OnlyPolyThatTheNetReachesCounts)

@@ -1,0 +1,12 @@
+udm_nand2_1 extracted netlist at tt
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/extracted/udm_nand2_1.spice
+
+.temp 25
+.param vdd=1.8
+.options noinit
+.include nand2_extracted.sp
+
+.end

@@ -1,0 +1,12 @@
+udm_nand2_1 sizing candidates at ss
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../cells/nand2/udm_nand2_1.spice
+
+.temp 100
+.param vdd=1.6
+.options noinit
+.include nand2.sp
+
+.end

@@ -49,3 +49,43 @@ The CTest cases sizing.kit_liberty_tt and sizing.kit_liberty_ss run each deck an
 | sky130_fd_sc_hd__inv_4 | tt | 120.9 / 124.3 | 68.2 / 70.9 |
 | sky130_fd_sc_hd__inv_1 | ss | 156.3 / 144.0 | 91.6 / 118.0 |
 | sky130_fd_sc_hd__inv_4 | ss | 156.3 / 180.1 | 91.6 / 114.4 |
+
+# NAND2 sizing
+
+The deck nand2_tt.sp, through nand2.sp, places candidate sizings of udm_nand2_1 side by side in one transient, together with the chosen schematic from cells/nand2/ and the kit cell sky130_fd_sc_hd__nand2_1. Every candidate has two p fingers of 1.00 um in parallel, the most that the row template allows, and two n fingers in series. A gates the n device next to Y and B the one next to VGND, as in the kit cell. Each candidate is simulated twice, once with A switching while B is held high and once with B switching while A is held high. The input ramp, the 10 fF load and the measures of delay and imbalance are those of the inverter decks. nand2_ss.sp runs the same candidates at ss.
+
+## Running
+
+```
+OMP_NUM_THREADS=1 ngspice -b benches/sizing/nand2_tt.sp
+OMP_NUM_THREADS=1 ngspice -b benches/sizing/nand2_ss.sp
+OMP_NUM_THREADS=1 ngspice -b benches/sizing/nand2_extracted_tt.sp
+OMP_NUM_THREADS=1 ngspice -b benches/sizing/nand2_extracted_ss.sp
+```
+
+A sweep run takes about 70 s, because its 89 points make 178 gates. Each sweep line holds one point and one input, with the sizes read back from the simulated devices. The extracted decks, through nand2_extracted.sp, simulate udm_nand2_1 from build/extracted/udm_nand2_1.spice beside the kit cell from its schematic, so `signoff extract` must first have run on a configuration that lists udm_nand2_1. They take about 12 s.
+
+## Results
+
+At a fixed n width the imbalance of either input moves by about 20 points between tt and ss, because the n devices lose more drive at ss than the hvt p devices. Input B rises later than input A, because Y then also charges the stack node through the A device. The n width is therefore chosen for the least worst figure over both inputs and both corners, which leaves tt falling early and ss falling late.
+
+Equal n fingers of 0.50 um (point s7) give the least worst figure of the equal points, 11.8 % for input B at tt, against 11.5 % for input A at ss. The points beside it, 0.495 um (s6) and 0.505 um (s8), give 12.5 % and 12.6 %. No equal width meets the 10 % target at both corners.
+
+| cell | netlist | corner | input | rise (ps) | fall (ps) | imbalance | mean (ps) |
+|---|---|---|---|---|---|---|---|
+| udm_nand2_1 | schematic | tt | A | 122.6 | 113.8 | 7.4 % | 118.2 |
+| udm_nand2_1 | schematic | tt | B | 128.5 | 114.2 | 11.8 % | 121.4 |
+| udm_nand2_1 | schematic | ss | A | 158.6 | 177.9 | 11.5 % | 168.2 |
+| udm_nand2_1 | schematic | ss | B | 166.2 | 181.8 | 8.9 % | 174.0 |
+| udm_nand2_1 | extracted | tt | A | 129.8 | 121.0 | 7.0 % | 125.4 |
+| udm_nand2_1 | extracted | tt | B | 136.3 | 122.1 | 11.1 % | 129.2 |
+| udm_nand2_1 | extracted | ss | A | 169.1 | 190.7 | 12.0 % | 179.9 |
+| udm_nand2_1 | extracted | ss | B | 177.8 | 196.1 | 9.8 % | 187.0 |
+| sky130_fd_sc_hd__nand2_1 | schematic | tt | A | 123.6 | 92.2 | 29.1 % | 107.9 |
+| sky130_fd_sc_hd__nand2_1 | schematic | tt | B | 131.6 | 92.6 | 34.8 % | 112.1 |
+| sky130_fd_sc_hd__nand2_1 | schematic | ss | A | 160.3 | 137.6 | 15.3 % | 148.9 |
+| sky130_fd_sc_hd__nand2_1 | schematic | ss | B | 170.6 | 141.1 | 19.0 % | 155.9 |
+
+Point s17 (2 x 0.65 um) has the kit cell's sizes and gives its figures exactly. On the schematic, udm_nand2_1 is 8 % to 10 % slower than the kit cell at tt, because the kit cell's fast fall comes from n fingers of 0.65 um, which balance does not allow. Extraction adds 7 ps to 8 ps to the mean at tt and 12 ps to 13 ps at ss, and moves the worst figure to input A at ss (12.0 %).
+
+A wider n finger on A than on B brings the two inputs together. The best such point, 0.56 um on A and 0.45 um on B (s39), reaches 10.8 % at worst, one point better than s7. It is not drawn, because the n diffusion then steps between the fingers, and the step must lie at least 0.25 um past the wider gate (poly.7) and 0.075 um from the narrower gate's poly (poly.4). The n row would need 1.155 um of diffusion, and three sites hold 1.11 um inside the 0.135 um margins at the cell edges.
