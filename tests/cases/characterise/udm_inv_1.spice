@@ -1,0 +1,5 @@
+* udm_inv_1 without parasitics, input to the characteriser tests
+.subckt udm_inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+.ends

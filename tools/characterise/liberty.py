@@ -1,0 +1,277 @@
+import re
+
+import boolean
+
+GENERATOR = "tools/characterise/characterise.py liberty"
+SUPPLY_PINS = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
+               ("VPWR", "primary_power", "VPB")]
+GROUND_RAILS = ("VGND", "VNB")
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def figure(value):
+    return f"{value:.7g}"
+
+
+def row(values):
+    return ", ".join(figure(value) for value in values)
+
+
+def table(kind, template, slews, loads, values, indent):
+    pad = " " * indent
+    lines = [f'{pad}{kind} ("{template}") {{',
+             f'{pad}    index_1 ("{row(slews)}");',
+             f'{pad}    index_2 ("{row(loads)}");']
+    rows = [f'"{row(values_row)}"' for values_row in values]
+    lines.append(f"{pad}    values ({(', ' + chr(92) + chr(10) + pad + '            ').join(rows)});")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def check_result(result):
+    """Refuses a result whose tables are missing, ragged or not finite."""
+    name = result.get("cell", "?")
+    try:
+        slews, loads = result["slews"], result["loads"]
+        for arc in result["arcs"]:
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+                grid = arc[key]
+                if len(grid) != len(slews) or any(len(line) != len(loads) for line in grid):
+                    raise LibertyError(f"{name}: table {key} of {arc['pin']} is not {len(slews)} by {len(loads)}")
+                if any(not isinstance(v, (int, float)) or v != v or abs(v) == float("inf") for line in grid for v in line):
+                    raise LibertyError(f"{name}: table {key} of {arc['pin']} holds a value that is not a number")
+        for key in ("area", "functions", "inputs", "capacitance", "leakage", "corner"):
+            result[key]
+    except (KeyError, TypeError) as error:
+        raise LibertyError(f"{name}: the figures lack {error}") from None
+
+
+def cell_group(result, corner):
+    name = result["cell"]
+    vdd = corner.vdd
+    lines = [f'    cell ("{name}") {{', f"        area : {figure(result['area'])};"]
+    leaks = result["leakage"]
+    lines.append(f"        cell_leakage_power : {figure(sum(leak['value'] for leak in leaks) / len(leaks))};")
+    for leak in leaks:
+        lines += ["        leakage_power () {", f'            when : "{leak["when"]}";',
+                  f"            value : {figure(leak['value'])};", "        }"]
+    for pin, kind, bias in SUPPLY_PINS:
+        lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
+        if bias:
+            lines.append(f'            related_bias_pin : "{bias}";')
+        else:
+            lines.append('            physical_connection : "device_layer";')
+        lines.append("        }")
+    for pin in result["inputs"]:
+        capacitance = result["capacitance"].get(pin)
+        if capacitance is None:
+            raise LibertyError(f"{name}: no capacitance for pin {pin}")
+        lines += [f'        pin ("{pin}") {{', '            direction : "input";',
+                  f"            capacitance : {figure((capacitance['rise'] + capacitance['fall']) / 2)};",
+                  f"            rise_capacitance : {figure(capacitance['rise'])};",
+                  f"            fall_capacitance : {figure(capacitance['fall'])};",
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
+    slews, loads = result["slews"], result["loads"]
+    for output, function in result["functions"].items():
+        boolean.parse(function)
+        lines += [f'        pin ("{output}") {{', '            direction : "output";',
+                  f'            function : "{function}";',
+                  f"            max_capacitance : {figure(loads[-1])};",
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+                  '            power_down_function : "(!VPWR + VGND)";']
+        for arc in (arc for arc in result["arcs"] if arc["output"] == output):
+            lines += ["            timing () {", f'                related_pin : "{arc["pin"]}";',
+                      f'                timing_sense : "{arc["sense"]}";',
+                      '                timing_type : "combinational";']
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table(key, "delay_7x7", slews, loads, arc[key], 16)
+            lines.append("            }")
+        for arc in (arc for arc in result["arcs"] if arc["output"] == output):
+            lines += ["            internal_power () {", f'                related_pin : "{arc["pin"]}";']
+            for key in ("rise_power", "fall_power"):
+                lines += table(key, "energy_7x7", slews, loads, arc[key], 16)
+            lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def library(name, corner, results):
+    if not results:
+        raise LibertyError("no cell to write")
+    for result in results:
+        check_result(result)
+        other = result["corner"]
+        if other["name"] != corner.name or abs(other["vdd"] - corner.vdd) > 1e-9 or other["temp"] != corner.temp:
+            raise LibertyError(f"{result['cell']} was characterised at {other['name']}, not {corner.name}")
+    slews = results[0]["slews"]
+    label = corner.label
+    lines = [
+        f"/* generated by {GENERATOR} from ngspice runs on the netlists of signoff extract */",
+        f'library ("{name}__{label}") {{',
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        '    time_unit : "1ns";',
+        '    voltage_unit : "1V";',
+        '    current_unit : "1mA";',
+        '    pulling_resistance_unit : "1kohm";',
+        '    leakage_power_unit : "1nW";',
+        '    capacitive_load_unit (1, "pf");',
+        "    nom_process : 1;",
+        f"    nom_temperature : {figure(corner.temp)};",
+        f"    nom_voltage : {figure(corner.vdd)};",
+        f'    operating_conditions ("{label}") {{',
+        "        process : 1;",
+        f"        temperature : {figure(corner.temp)};",
+        f"        voltage : {figure(corner.vdd)};",
+        "    }",
+        f'    default_operating_conditions : "{label}";',
+        "    input_threshold_pct_rise : 50;",
+        "    input_threshold_pct_fall : 50;",
+        "    output_threshold_pct_rise : 50;",
+        "    output_threshold_pct_fall : 50;",
+        "    slew_lower_threshold_pct_rise : 20;",
+        "    slew_lower_threshold_pct_fall : 20;",
+        "    slew_upper_threshold_pct_rise : 80;",
+        "    slew_upper_threshold_pct_fall : 80;",
+        "    slew_derate_from_library : 1;",
+        f"    default_max_transition : {figure(slews[-1])};",
+    ]
+    for pin, _, _ in SUPPLY_PINS:
+        lines.append(f'    voltage_map ("{pin}", {figure(0 if pin in GROUND_RAILS else corner.vdd)});')
+    lines += [
+        '    lu_table_template ("delay_7x7") {',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f'        index_1 ("{row(range(1, 8))}");',
+        f'        index_2 ("{row(range(1, 8))}");',
+        "    }",
+        '    power_lut_template ("energy_7x7") {',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f'        index_1 ("{row(range(1, 8))}");',
+        f'        index_2 ("{row(range(1, 8))}");',
+        "    }",
+    ]
+    for result in sorted(results, key=lambda r: r["cell"]):
+        lines += cell_group(result, corner)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+LEXEME = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.DOTALL)
+
+
+def lex(text):
+    position = 0
+    out = []
+    while position < len(text):
+        match = LEXEME.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip() == "":
+                break
+            raise LibertyError(f"cannot read Liberty at character {position}")
+        comment, string, symbol, _, word = match.groups()
+        if string is not None:
+            out.append(("string", string[1:-1]))
+        elif symbol is not None:
+            out.append(("symbol", symbol))
+        elif word is not None:
+            out.append(("word", word))
+        position = match.end()
+    return out
+
+
+class Group:
+    def __init__(self, kind, names):
+        self.kind = kind
+        self.names = names
+        self.attributes = {}
+        self.complex = {}
+        self.groups = []
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or name in g.names)]
+
+
+def read(path):
+    """The groups and attributes of a Liberty file, enough for the files that library() writes."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    items = lex(text)
+    position = 0
+
+    def arguments():
+        nonlocal position
+        out = []
+        while items[position] != ("symbol", ")"):
+            if items[position] != ("symbol", ","):
+                out.append(items[position][1])
+            position += 1
+        position += 1
+        return out
+
+    def body(group, top=False):
+        nonlocal position
+        while position < len(items):
+            item = items[position]
+            if item == ("symbol", "}") and not top:
+                position += 1
+                return group
+            if item[0] not in ("word", "string"):
+                raise LibertyError(f"{path}: unexpected {item[1]!r}")
+            key = item[1]
+            position += 1
+            following = items[position]
+            if following == ("symbol", ":"):
+                group.attributes[key] = items[position + 1][1]
+                position += 2
+            elif following == ("symbol", "("):
+                position += 1
+                found = arguments()
+                if position < len(items) and items[position] == ("symbol", "{"):
+                    position += 1
+                    group.groups.append(body(Group(key, found)))
+                else:
+                    group.complex.setdefault(key, []).append(found)
+            else:
+                raise LibertyError(f"{path}: {key!r} is neither an attribute nor a group")
+            if position < len(items) and items[position] == ("symbol", ";"):
+                position += 1
+        if not top:
+            raise LibertyError(f"{path}: the file ends inside group {group.kind}")
+        return group
+
+    try:
+        root = body(Group("file", []), top=True)
+    except IndexError:
+        raise LibertyError(f"{path}: the file ends early") from None
+    libraries = root.find("library")
+    if len(libraries) != 1 or root.attributes or root.complex:
+        raise LibertyError(f"{path}: expected one library group and nothing else")
+    return libraries[0]
+
+
+def numbers(text):
+    try:
+        return [float(word) for word in text.replace("\\", " ").split(",")]
+    except ValueError:
+        raise LibertyError(f"a table holds something that is not a number: {text[:40]!r}") from None
+
+
+def lookup_table(group):
+    """index_1, index_2 and values of a table group as lists of floats."""
+    try:
+        xs = numbers(group.complex["index_1"][0][0])
+        ys = numbers(group.complex["index_2"][0][0])
+        values = [numbers(line) for line in group.complex["values"][0]]
+    except (KeyError, IndexError):
+        raise LibertyError(f"table {group.kind} lacks an index or its values") from None
+    if len(values) != len(xs) or any(len(line) != len(ys) for line in values):
+        raise LibertyError(f"table {group.kind} is not {len(xs)} by {len(ys)}")
+    return xs, ys, values
