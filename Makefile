@@ -1,4 +1,5 @@
-CELLS := udm_inv_1 udm_inv_4
+CELLS := udm_inv_1 udm_inv_4 udm_nand2_1
+CORNERS := tt ss
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
@@ -18,7 +19,7 @@ endef
 
 # prerequisites run in the order written, because check needs the tests before the sign-off
 .NOTPARALLEL:
-.PHONY: all udmgen views extract signoff test check clean
+.PHONY: all udmgen views extract characterise signoff test check update clean
 
 all: signoff
 
@@ -31,13 +32,23 @@ views: udmgen
 extract: views
 	$(call timed,extract,signoff extract $(CONFIG))
 
-signoff: extract
+characterise: extract
+	$(call timed,characterise,$(MAKE) --no-print-directory -f tools/characterise/jobs.mk -j$(JOBS) BUILD=$(BUILD) CELLS="$(CELLS)" CORNERS="$(CORNERS)")
+
+signoff: characterise
 	$(call timed,signoff,signoff run $(CONFIG))
 
-test: udmgen
+test: characterise
 	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS))
 
 check: test signoff
+
+# copy the rebuilt LEF, Liberty and Verilog over the committed ones, after a change that moves them
+update: characterise
+	mkdir -p lef lib
+	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/udmon_$(corner).lib) lib/
+	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v $$(dirname cells/*/$$cell.spice)/; done
 
 clean:
 	rm -rf $(BUILD)

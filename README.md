@@ -2,17 +2,19 @@
 
 udmon is a standard-cell library for sky130A and a process-monitor block built from it. The cells are the logic gates, the toggle flip-flop with preset and clear and the 2-to-4 address decoder of the thesis "An Efficient Architecture of 8-bit CMOS Analog-to-digital Converter" (Chapter 3), re-sized so that every output rises and falls in the same time, plus a header power switch and an always-on buffer. Every cell fits the rows of sky130_fd_sc_hd, so udmon cells and kit cells abut in one row and share the kit's tap cells. The monitor block holds one ring oscillator for each gate type, divides each ring down and selects one source onto a single pad net.
 
-Each cell is described once, in C++17, and the project's geometry core turns the description into GDS, a Magic .mag and a LEF abstract. The schematic (SPICE) and the Verilog model of a cell are written separately and are never derived from the layout. Sign-off is done by the machine's `signoff` command on signoff/udmon.toml.
+Each cell is described once, in C++17, and the project's geometry core turns the description into GDS, a Magic .mag and a LEF abstract. The schematic (SPICE) is written separately and is never derived from the layout. The project's characteriser simulates the netlist that `signoff extract` writes in ngspice at tt and ss and writes Liberty, and the Verilog models take their function and specify delays from the tt Liberty. Sign-off is done by the machine's `signoff` command on signoff/udmon.toml.
 
 ## Building and checking
 
 | command | what it does |
 |---|---|
-| `make` | builds udmgen with CMake, writes the views of every cell, extracts them with `signoff extract` and runs `signoff run signoff/udmon.toml` |
-| `make check` | runs the unit tests under CTest, then the same sign-off run |
+| `make` | builds udmgen with CMake, writes the views of every cell, extracts them with `signoff extract`, characterises them and runs `signoff run signoff/udmon.toml` |
+| `make check` | the same views and characterisation, then the unit tests under CTest, then the same sign-off run |
 | `bash .ci/run` | on a fresh machine, installs what is missing, runs `make check` and prints the time of each stage against its budget |
 
-The targets `views`, `extract`, `signoff`, `test` and `clean` run single steps. The cells to build are set by `CELLS` in the Makefile.
+The targets `views`, `extract`, `characterise`, `signoff`, `test` and `clean` run single steps. The cells to build are set by `CELLS` in the Makefile and the corners by `CORNERS`. Characterisation runs one ngspice job per cell and corner, as many at once as there are cores, and prints the transient count and time of each job.
+
+The LEF in lef/, the Liberty in lib/ and the Verilog models in cells/ are committed, and the sign-off run requires each to equal the one just built. After a change that moves them, `make update` copies the built files over the committed ones.
 
 The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, the one list of unmet items. Rows keyed `udmon:` are matched by signoff against the failing checks, and a row under which nothing fails makes the run fail. Rows keyed `plan:` are the project's own and name each planned cell, ring, bench, fault and document that is not built yet. `SIGNOFF FAIL` and `SIGNOFF ERROR` make `make` and CI fail.
 
@@ -24,7 +26,7 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | Boost (Boost.Polygon), GoogleTest | shape merging, unit tests |
 | Magic, Netgen, KLayout, ngspice | unit tests and sign-off |
 | Python with the klayout module, at `$PYTHON_EXE` (default /opt/eda/bin/python3) | unit tests |
-| python3 | the sizing decks' check |
+| python3 (3.11 or later) with NumPy and pytest | the characteriser, its tests and the sizing decks' check |
 | sky130A in `$PDK_ROOT` (default /opt/pdk) | layers, rules, device models and kit cells |
 | `signoff` | DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and routed-block checks |
 
@@ -37,6 +39,8 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | build/mag/CELL.mag | Magic view of each cell |
 | build/lef/CELL.lef | LEF abstract of each cell |
 | build/extracted/CELL.spice | netlist with parasitics from `signoff extract`, the one that is simulated |
+| build/characterise/CORNER/CELL.json | the characterised figures of a cell at a corner, with the run folder beside it |
+| build/lib/udmon_CORNER.lib, build/verilog/CELL.v | Liberty per corner and Verilog models, compared with lib/ and cells/ |
 | build/signoff/udmon/report.json | verdict, figures and the items of every check, with each tool's log beside it |
 
 ## Source layout
@@ -44,9 +48,10 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | folder | contents |
 |---|---|
 | geometry/ | the C++17 geometry core |
-| cells/ | one folder per function (cells/inv/ holds udm_inv_1 and udm_inv_4), with each cell's description, schematic and Verilog model |
-| tools/ | udmgen |
-| tests/ | GoogleTest cases of the geometry core (tests/unit), the check of the sizing decks against the kit's Liberty (tests/sizing) and the scripts they call |
+| cells/ | one folder per function (cells/inv/ holds udm_inv_1 and udm_inv_4), with each cell's description, schematic and generated Verilog model; cells/library.toml gives each cell's function and drive for characterisation |
+| lef/, lib/ | the committed LEF abstracts and the Liberty of each corner (udmon_tt.lib, udmon_ss.lib) |
+| tools/ | udmgen, and the characteriser in tools/characterise |
+| tests/ | GoogleTest cases of the geometry core (tests/unit), pytest cases of the characteriser (tests/characterise), the check of the sizing decks against the kit's Liberty (tests/sizing) and the scripts they call |
 | benches/ | the SPICE benches, among them the inverter sizing decks in benches/sizing |
 | signoff/ | udmon.toml and pending |
 | .ci/ | the CI script |
