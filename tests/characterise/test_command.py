@@ -136,3 +136,23 @@ def test_liberty_other_corner(run_liberty, result, tmp_path):
     assert finished.returncode != 0
     assert "udm_inv_1" in finished.stderr and re.search(r"\bss\b", finished.stderr)
     assert not list(tmp_path.rglob("*.lib"))
+
+
+@pytest.mark.parametrize("count, passes", [(2000, True), (2001, False)])
+def test_liberty_transient_budget(run_liberty, result, tmp_path, count, passes):
+    figures = result()
+    figures["transients"] = count
+    finished, out = run_liberty(figures)
+    assert (finished.returncode == 0) == passes, finished.stderr
+    assert out.exists() == passes
+    if not passes:
+        assert "2001 transients at tt" in finished.stderr
+
+
+def test_liberty_without_transient_count(run_liberty, result, tmp_path):
+    figures = result()
+    del figures["transients"]
+    finished, out = run_liberty(figures)
+    assert finished.returncode != 0
+    assert "transient count" in finished.stderr
+    assert not out.exists()

@@ -12,6 +12,9 @@ import liberty  # noqa: E402
 import run  # noqa: E402
 import verilog  # noqa: E402
 
+# simulation budget of release 1 for each corner
+MOST_TRANSIENTS = 2000
+
 
 def parse_points(text):
     out = set()
@@ -50,10 +53,15 @@ def liberty_command(arguments):
         except (OSError, json.JSONDecodeError) as error:
             raise run.CharacteriseError(f"cannot read {path}: {error}") from None
     text = liberty.library(arguments.name, corner, results)
+    try:
+        total = sum(int(result["transients"]) for result in results)
+    except (KeyError, TypeError, ValueError):
+        raise run.CharacteriseError("a cell's figures lack their transient count") from None
+    if total > MOST_TRANSIENTS:
+        raise run.CharacteriseError(f"{total} transients at {corner.name}, over the budget of {MOST_TRANSIENTS} a corner")
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    total = sum(result["transients"] for result in results)
     print(f"characterise: {out}: {len(results)} cells, {total} transients at {corner.name}")
 
 
