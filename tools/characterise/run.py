@@ -287,6 +287,10 @@ def characterise(spec, corner, netlist, folder, step_scale=1.0, only=None):
     except waveform.MeasureError as error:
         raise CharacteriseError(f"{spec.name} at {corner.name}, leakage: {error}") from None
     finished = time.monotonic()
+
+    # waveforms of a good run are dropped, as a release holds tens of megabytes of them per cell
+    for path in folder.glob("[pl][0-9]*.txt"):
+        path.unlink()
     return {
         "cell": spec.name,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},

@@ -26,7 +26,7 @@ Each transient drives the pin up and then down, so it gives both output edges of
 
 The internal energy of an edge is the energy drawn from VPWR and VPB over the window, less the leakage over the same time, and for a rising output less the load's C V^2. The pin capacitance is the charge that the input source delivers over each edge divided by the supply, at the table point nearest the measurement point (slew index 3, load index 3); the greatest over the pin's arcs and side states is written. Leakage is solved for every input state with gmin set to 1e-15 S, because the default 1e-12 S across each junction adds picoamperes that no device draws.
 
-A failed ngspice run, a log line that reports an error, a missing or garbled waveform file, an edge that never crosses a threshold and an output that does not settle each stop the job with the cell, the corner and the table point in the message, and no JSON is written, so make writes no Liberty.
+A failed ngspice run, a log line that reports an error, a missing or garbled waveform file, an edge that never crosses a threshold and an output that does not settle each stop the job with the cell, the corner and the table point in the message, and no JSON is written, so make writes no Liberty. The run folder, build/characterise/CORNER/CELL, keeps the deck and the ngspice log, and the waveforms only when the run fails.
 
 ## Checks of the figures
 
