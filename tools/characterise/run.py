@@ -142,6 +142,9 @@ def ngspice(deck_path, log_path):
     command = shutil.which("ngspice")
     if command is None:
         raise CharacteriseError("ngspice is not on PATH")
+    # ngspice sets two OpenMP threads of its own unless num_threads says otherwise, and two
+    # such jobs on two cores then run about twenty times slower than one thread each
+    (deck_path.parent / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         result = subprocess.run([command, "-b", deck_path.name], cwd=deck_path.parent, stdout=log,

@@ -8,7 +8,7 @@ python3 tools/characterise/characterise.py liberty --corner tt --out build/lib/u
 python3 tools/characterise/characterise.py verilog udm_inv_1 --lib build/lib/udmon_tt.lib --out build/verilog
 ```
 
-`make characterise` runs these through tools/characterise/jobs.mk, one job per cell and corner and as many jobs at once as there are cores, with OMP_NUM_THREADS=1 for every ngspice. Each job prints its transient count and times, and the `liberty` step prints the count of its corner and refuses to write a library of more than 2,000 transients, the budget of release 1 for each corner.
+`make characterise` runs these through tools/characterise/jobs.mk, one job per cell and corner and as many jobs at once as there are cores, with one thread for every ngspice. ngspice takes its thread count from its own variable num_threads, which defaults to 2 and overrides OMP_NUM_THREADS, so each run folder gets a .spiceinit that sets it to 1. Two jobs of two threads each on a 2-core machine were measured 20 times slower than two jobs of one thread. Each job prints its transient count and times, and the `liberty` step prints the count of its corner and refuses to write a library of more than 2,000 transients, the budget of release 1 for each corner.
 
 ## Method
 
