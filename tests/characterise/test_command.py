@@ -13,9 +13,6 @@ import cells
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = "tools/characterise/characterise.py"
 VECTORS = ["time", "v(a)", "v(y)", "i(vsup_vpb)", "i(vsup_vpwr)", "i(vin_a)"]
-NAMES_CELL_AND_CORNER = ("run.ngspice() reports only the exit status or the log line and the log path, and "
-                         "characterise() passes that on unchanged, so with --work outside "
-                         "build/characterise/CORNER/CELL the message names neither the cell nor the corner")
 
 
 def garbled_wrdata():
@@ -65,27 +62,11 @@ def run_cell(tmp_path, config, library, cases, model_root):
 
 # fake ngspice runs
 
-def test_ngspice_exit_status(run_cell):
-    finished = run_cell("exit")
+@pytest.mark.parametrize("mode, says", [("exit", "exit 1"), ("log", "circuit not parsed")])
+def test_failed_ngspice(run_cell, mode, says):
+    finished = run_cell(mode)
     assert finished.returncode != 0
-    assert "exit 1" in finished.stderr
-
-
-def test_ngspice_exit_status_names_cell_and_corner(run_cell):
-    finished = run_cell("exit")
-    assert finished.returncode != 0
-    assert names_cell_and_corner(finished.stderr), finished.stderr
-
-
-def test_ngspice_error_in_log(run_cell):
-    finished = run_cell("log")
-    assert finished.returncode != 0
-    assert "circuit not parsed" in finished.stderr
-
-
-def test_ngspice_error_in_log_names_cell_and_corner(run_cell):
-    finished = run_cell("log")
-    assert finished.returncode != 0
+    assert says in finished.stderr
     assert names_cell_and_corner(finished.stderr), finished.stderr
 
 

@@ -29,6 +29,10 @@ def tokens(text):
     return out
 
 
+# binary operators, loosest first
+LEVELS = [("|", "or"), ("&", "and"), ("^", "xor")]
+
+
 class Parser:
     """Liberty precedence, loosest first: | (or +), & (or *), ^, then ! and the postfix '."""
 
@@ -48,30 +52,19 @@ class Parser:
         return item
 
     def parse(self):
-        tree = self.either()
+        tree = self.binary()
         if self.position != len(self.items):
             raise FunctionError(f"unexpected {self.peek()[1]!r} in function {self.text!r}")
         return tree
 
-    def either(self):
-        tree = self.both()
-        while self.peek() == ("op", "|"):
+    def binary(self, level=0):
+        if level == len(LEVELS):
+            return self.unary()
+        symbol, kind = LEVELS[level]
+        tree = self.binary(level + 1)
+        while self.peek() == ("op", symbol):
             self.take()
-            tree = ("or", tree, self.both())
-        return tree
-
-    def both(self):
-        tree = self.exclusive()
-        while self.peek() == ("op", "&"):
-            self.take()
-            tree = ("and", tree, self.exclusive())
-        return tree
-
-    def exclusive(self):
-        tree = self.unary()
-        while self.peek() == ("op", "^"):
-            self.take()
-            tree = ("xor", tree, self.unary())
+            tree = (kind, tree, self.binary(level + 1))
         return tree
 
     def unary(self):
@@ -81,7 +74,7 @@ class Parser:
             tree = ("not", self.unary())
         elif (kind, value) == ("op", "("):
             self.take()
-            tree = self.either()
+            tree = self.binary()
             self.take(")")
         elif kind == "name":
             self.take()
