@@ -12,7 +12,7 @@ MACRO udm_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.378000 ;
+    ANTENNAGATEAREA 0.385500 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.995 0.435 1.325 ;
@@ -55,7 +55,7 @@ MACRO udm_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.417800 ;
+    ANTENNADIFFAREA 0.431050 ;
     PORT
       LAYER li1 ;
         RECT 0.525 0.295 0.855 0.465 ;

@@ -12,7 +12,7 @@ MACRO udm_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.952500 ;
+    ANTENNAGATEAREA 0.975000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.995 0.435 1.325 ;
@@ -55,7 +55,7 @@ MACRO udm_inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.070250 ;
+    ANTENNADIFFAREA 1.097500 ;
     PORT
       LAYER li1 ;
         RECT 0.525 0.295 0.855 0.465 ;

@@ -10,7 +10,7 @@ Cell udm_inv_1()
     size.p_fingers = 2;
     size.p_width = 1000;
     size.n_fingers = 1;
-    size.n_width = 520;
+    size.n_width = 570;
     return inverter("udm_inv_1", size);
 }
 

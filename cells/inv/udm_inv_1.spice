@@ -1,5 +1,5 @@
 .subckt udm_inv_1 A VGND VNB VPB VPWR Y
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.57 l=0.15
 XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends

@@ -37,7 +37,7 @@ module udm_inv_1 (
 
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.085, 0.085);
+        (A -=> Y) = (0.085, 0.080);
     endspecify
 `endif
 

@@ -10,7 +10,7 @@ Cell udm_inv_4()
     size.p_fingers = 5;
     size.p_width = 1000;
     size.n_fingers = 3;
-    size.n_width = 450;
+    size.n_width = 500;
     return inverter("udm_inv_4", size);
 }
 

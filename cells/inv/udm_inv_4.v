@@ -37,7 +37,7 @@ module udm_inv_4 (
 
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.107, 0.108);
+        (A -=> Y) = (0.107, 0.100);
     endspecify
 `endif
 

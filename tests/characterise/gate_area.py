@@ -10,7 +10,7 @@ from pathlib import Path
 #   continuous/parameters_fet_tt.spice: sw_tox_lv_corner, sw_polycd, sw_activecd
 #   continuous/models_global.spice: sw_tox_lv_nom, sw_tox_lv_mc, sw_func_tox_lv_ratio (1 at tt)
 #   continuous/models_fet.spice: capmod, epsrox, toxe, toxp, dtox, dlc, dwc, xl, xw, cgso, cgdo, cf
-#     nfet_01v8 W 0.52 L 0.15 in nshort_model.48 (W 0.42-0.55 um, L 0.15-0.18 um)
+#     nfet_01v8 W 0.57 L 0.15 in nshort_model.40 (W 0.55-1 um, L 0.15-0.18 um)
 #     pfet_01v8_hvt W 1 L 0.15 in phighvt_model.40 (W 0.55-1 um, L 0.15-0.18 um)
 # Both cards use capMod 2, so the channel term takes toxp. Neither sets toxp and dtox is 0, so
 # toxp equals toxe (4.148 nm and 4.23 nm). The corners/tt files hold only the legacy and special

@@ -192,15 +192,15 @@ TEST(Library, EveryCellIsTested)
 
 TEST(Antenna, InverterAreasMatchTheirFingers)
 {
-    // udm_inv_1: gates (2 x 1.00 + 0.52) x 0.15; drains 0.28 x 1.00 shared p and 0.265 x 0.52 end n
+    // udm_inv_1: gates (2 x 1.00 + 0.57) x 0.15; drains 0.28 x 1.00 shared p and 0.265 x 0.57 end n
     const std::string one = udm::lef_view(udm::udm_inv_1(), udm::merge(udm::udm_inv_1()));
-    EXPECT_NE(one.find("ANTENNAGATEAREA 0.378000 ;"), std::string::npos) << one;
-    EXPECT_NE(one.find("ANTENNADIFFAREA 0.417800 ;"), std::string::npos) << one;
+    EXPECT_NE(one.find("ANTENNAGATEAREA 0.385500 ;"), std::string::npos) << one;
+    EXPECT_NE(one.find("ANTENNADIFFAREA 0.431050 ;"), std::string::npos) << one;
 
-    // udm_inv_4: gates (5 x 1.00 + 3 x 0.45) x 0.15; drains (2 x 0.28 + 0.265) x (1.00 + 0.45)
+    // udm_inv_4: gates (5 x 1.00 + 3 x 0.50) x 0.15; drains (2 x 0.28 + 0.265) x 1.00 p and (0.28 + 0.265) x 0.50 n
     const std::string four = udm::lef_view(udm::udm_inv_4(), udm::merge(udm::udm_inv_4()));
-    EXPECT_NE(four.find("ANTENNAGATEAREA 0.952500 ;"), std::string::npos) << four;
-    EXPECT_NE(four.find("ANTENNADIFFAREA 1.070250 ;"), std::string::npos) << four;
+    EXPECT_NE(four.find("ANTENNAGATEAREA 0.975000 ;"), std::string::npos) << four;
+    EXPECT_NE(four.find("ANTENNADIFFAREA 1.097500 ;"), std::string::npos) << four;
 }
 
 TEST(Antenna, NandAreasLeaveOutTheStackNode)

@@ -1,6 +1,6 @@
 # Inverter sizing
 
-The deck inv_tt.sp, through inverters.sp, places candidate sizings of udm_inv_1 and udm_inv_4 side by side in one transient, together with the chosen schematics from cells/inv/ and the kit cells sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__inv_4. Every inverter is driven by the same ideal input, a straight ramp from 0 to 1.8 V in 133.3 ps (80 ps from 20 % to 80 %). The 1x cells drive 10 fF and the 4x cells drive 40 fF. Delays are measured from 50 % of the input to 50 % of the output, and rise means Y rising. Imbalance is the difference between rise and fall delay divided by their mean. The corner is tt at 1.80 V and 25 C, and every device is simulated from its schematic without parasitics.
+The deck inv_tt.sp, through inverters.sp, places candidate sizings of udm_inv_1 and udm_inv_4 side by side in one transient, together with the schematics from cells/inv/ and the kit cells sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__inv_4. Every inverter is driven by the same ideal input, a straight ramp from 0 to 1.8 V in 133.3 ps (80 ps from 20 % to 80 %). The 1x cells drive 10 fF and the 4x cells drive 40 fF. Delays are measured from 50 % of the input to 50 % of the output, and rise means Y rising. Imbalance is the difference between rise and fall delay divided by their mean. The corner is tt at 1.80 V and 25 C, and every device is simulated from its schematic without parasitics.
 
 ## Running
 
@@ -15,7 +15,7 @@ inv_ss.sp runs the same candidates at ss (1.60 V, 100 C), with delays at half th
 
 ## Results
 
-The chosen sizes and the kit cells, from inv_tt.sp on the schematic, before extraction:
+The sizes that balance at tt (points s8 and s13) and the kit cells, from inv_tt.sp on the schematic, before extraction:
 
 | cell | p fingers x W (um) | n fingers x W (um) | load | rise (ps) | fall (ps) | imbalance | mean (ps) |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The same cells in inv_ss.sp:
 | sky130_fd_sc_hd__inv_1 | 10 fF | 156.3 | 91.6 | 52.3 % | 124.0 |
 | sky130_fd_sc_hd__inv_4 | 40 fF | 156.3 | 91.6 | 52.3 % | 124.0 |
 
-At ss the n devices lose more drive than the hvt p devices, so both cells fall late and miss the 10 % imbalance target there. Sizes centred between tt and ss, set on the extracted netlists, are still to come.
+At ss the n devices lose more drive than the hvt p devices, so both cells fall late and miss the 10 % imbalance target there. The sizes were then centred between tt and ss on the extracted netlists (below).
 
 ## Check against the kit's Liberty
 
@@ -89,3 +89,23 @@ Equal n fingers of 0.50 um (point s7) give the least worst figure of the equal p
 Point s17 (2 x 0.65 um) has the kit cell's sizes and gives its figures exactly. On the schematic, udm_nand2_1 is 8 % to 10 % slower than the kit cell at tt, because the kit cell's fast fall comes from n fingers of 0.65 um, which balance does not allow. Extraction adds 7 ps to 8 ps to the mean at tt and 12 ps to 13 ps at ss, and moves the worst figure to input A at ss (12.0 %).
 
 A wider n finger on A than on B brings the two inputs together. The best such point, 0.56 um on A and 0.45 um on B (s39), reaches 10.8 % at worst, one point better than s7. It is not drawn, because the n diffusion then steps between the fingers, and the step must lie at least 0.25 um past the wider gate (poly.7) and 0.075 um from the narrower gate's poly (poly.4). The n row would need 1.155 um of diffusion, and three sites hold 1.11 um inside the 0.135 um margins at the cell edges.
+
+# Centring on the extracted netlists
+
+sweep_extracted.py resizes the devices of one gate in a copy of build/extracted/CELL.spice, scaling their diffusion areas with the width and keeping the wiring capacitance, and runs every variant beside the kit cell at tt and ss in one ngspice process per corner. The measurement point is that of the decks above. Each run's table is kept in records/, with the command that wrote it, and gives for every point the signed imbalance of each input at each corner and the slowest mean delay as a multiple of the kit cell's. `signoff extract` must first have written the cell and the kit cell to build/extracted.
+
+```
+python3 benches/sizing/sweep_extracted.py udm_inv_1 --kit sky130_fd_sc_hd__inv_1 --widths 0.52 0.57
+```
+
+| record | what varies | best point | worst imbalance | delay, tt / ss |
+|---|---|---|---|---|
+| udm_inv_1_n_width.txt | n width, 0.52 to 0.60 um | 0.57 um | 5.4 % | 0.831 / 0.829 |
+| udm_inv_4_n_width.txt | n width of three fingers, 0.45 to 0.65 um | 0.50 um | 6.9 % | 1.063 / 1.100 |
+| udm_nand2_1_equal_n.txt | both n widths, 0.47 to 0.65 um | 0.50 um | 12.0 % | 1.077 / 1.109 |
+| udm_nand2_1_unequal_n.txt | n widths of A and B apart | A 0.54, B 0.47 um | 10.9 % | 1.082 / 1.113 |
+| udm_nand2_1_narrow_p.txt | p width of A or B under 1.00 um | p of A 0.95 um | 11.1 % | 1.077 / 1.108 |
+
+udm_inv_1 now has an n finger of 0.57 um and udm_inv_4 three of 0.50 um, and both meet the 10 % target at both corners. The udm_inv_4 that meets it is 6 % to 10 % slower than the kit's inv_4, because six sites hold five p fingers, and only n fingers of 0.65 um, at 26 % imbalance, bring it to the kit's mean delay.
+
+udm_nand2_1 keeps its n fingers of 0.50 um. Its input B moves about 21 points between tt and ss at every size tried, so no size centres both corners within 10 %, and the point kept is already centred (11.7 % at tt on input B, 11.7 % at ss on input A, on the balance bench). The unequal point of 10.9 % is not drawn, for the poly rules given above. Narrowing the p device of A moves input A only and leaves input B at 11.1 %. The three records are the attempts that the specification row names as out of reach.
