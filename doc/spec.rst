@@ -1,0 +1,113 @@
+Specification
+=============
+
+Every udmon cell is sized so that its outputs rise and fall in the same time, and is measured beside the nearest cell of sky130_fd_sc_hd on the same testbench. The limits below hold at both sign-off corners, tt (1.80 V, 25 C) and ss (1.60 V, 100 C), on the netlists that ``signoff extract`` writes from each layout, the kit cells' included. signoff/udmon.limits.toml holds one row for each limit and cell, and ``signoff run`` judges every row through the benches in benches/.
+
+Measurement point
+-----------------
+
+Delays are taken from 50 % of the input to 50 % of the output. The input is an ideal straight ramp of 80 ps from 20 % to 80 % of the supply (133.3 ps rail to rail). The output carries 10 fF for each unit of drive, so 10 fF for an x1 cell and 40 fF for an x4 cell. Each input of a multi-input cell is switched in turn while the other inputs hold their non-controlling value, and the worst input sets the figure. Rise and fall name the edge of the output.
+
+Imbalance is the difference between the rise and fall delays over their mean:
+
+.. math::
+
+   \mathrm{imbalance} = \frac{|t_\mathrm{rise} - t_\mathrm{fall}|}{(t_\mathrm{rise} + t_\mathrm{fall}) / 2}
+
+Mean delay is :math:`(t_\mathrm{rise} + t_\mathrm{fall}) / 2` on the worst input. Energy per output transition is the energy drawn from the cell's supply over one full output cycle, plus the energy that a driver spends charging the cell's input (the supply times the charge drawn on the rising input edge), halved. It therefore contains the load's share, :math:`C_\mathrm{load} V^2 / 2`, and does not favour a cell with a large input.
+
+Limits
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Limit
+     - Rows
+   * - Rise/fall imbalance, worst input and output, at tt and ss
+     - at most 10 %
+     - imbalance_CELL, from bench balance_CELL
+   * - Area against the nearest kit cell
+     - by cell kind, below
+     - area_CELL
+   * - Mean delay against the kit cell, same bench
+     - at most 1.0 times
+     - delay_CELL, from bench compare_CELL
+   * - Energy per output transition against the kit cell, same bench
+     - at most 1.2 times
+     - energy_CELL, from bench compare_CELL
+   * - Header switch drop at the switched ring's peak current, tt
+     - at most 3 % of VDD
+     - header_drop
+   * - Switched domain wake-up, SLEEP low to VDD_SW at 90 %, ss
+     - at most 2 ns
+     - header_wake_up
+   * - Header switch off-leakage per cell, tt
+     - at most 100 pA
+     - header_leakage
+   * - Every mon_out source with 50 fF on mon_out, ss
+     - at least 1 MHz
+     - mon_out_min_frequency
+   * - Every mon_out source with 50 fF on mon_out, ff (1.95 V, -40 C)
+     - at most 50 MHz
+     - mon_out_max_frequency_ff
+
+The area is the placement area, cell width times the 2.72 um row height. A cell without a series pull-up may take 1.3 times the kit cell. udm_nor2_1 may take 2.5 times, because each of its two series p devices must be about twice as wide as the pull-up of a balanced inverter. udm_dec2to4_1 is held to 1.3 times the composite of four sky130_fd_sc_hd__and3_1 and two sky130_fd_sc_hd__inv_1, which computes the same function with E active high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15 15
+
+   * - Cell
+     - Nearest kit cell
+     - Kit area (um2)
+     - Limit (um2)
+   * - udm_inv_1
+     - sky130_fd_sc_hd__inv_1
+     - 3.7536
+     - 4.87968
+   * - udm_inv_4
+     - sky130_fd_sc_hd__inv_4
+     - 6.256
+     - 8.1328
+   * - udm_nand2_1
+     - sky130_fd_sc_hd__nand2_1
+     - 3.7536
+     - 4.87968
+   * - udm_tffpc_1
+     - sky130_fd_sc_hd__dfbbp_1, D on Q_N
+     - 32.5312
+     - 42.29056
+   * - udm_aobuf_1
+     - sky130_fd_sc_hd__lpflow_clkbufkapwr_1
+     - 3.7536
+     - 4.87968
+   * - udm_dec2to4_1
+     - four sky130_fd_sc_hd__and3_1 and two sky130_fd_sc_hd__inv_1
+     - 32.5312
+     - 42.29056
+   * - udm_nand3_1
+     - sky130_fd_sc_hd__nand3_1
+     - 5.0048
+     - 6.50624
+   * - udm_nand4_1
+     - sky130_fd_sc_hd__nand4_1
+     - 6.256
+     - 8.1328
+   * - udm_nor2_1
+     - sky130_fd_sc_hd__nor2_1
+     - 3.7536
+     - 9.384
+   * - udm_mux2_1
+     - sky130_fd_sc_hd__mux2_1
+     - 11.2608
+     - 14.63904
+
+udm_header_1 has no kit counterpart and so no area, delay or energy row.
+
+Misses
+------
+
+A row that a cell does not meet stands on signoff/pending with its measured figure. After three recorded sizing attempts that each miss, the row names the records in ``out_of_reach`` and stays listed. signoff's own area figure for a spec row is the bounding box of every layer, which for a row cell includes the n-well and rail overhang shared with neighbours, so the area rows stand on the pending list with a reason that starts with "tool:" and tools/report/area_check.py compares the placement area that signoff's lvs check reports with each limit instead.

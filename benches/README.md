@@ -1,0 +1,18 @@
+# Benches
+
+Each cell has two benches, plain ngspice decks that `signoff run` simulates at tt and ss on the extracted netlists, with the models, temperature, supply parameter `vdd` and cells supplied by signoff. Every input is an ideal ramp of 80 ps from 20 % to 80 % (133.3 ps rail to rail), and the output carries 10 fF for each unit of drive. The definitions of delay, imbalance and energy are those of doc/spec.rst.
+
+| bench | prints |
+|---|---|
+| balance_CELL | rise_P_ps, fall_P_ps and imbalance_P_pct for each input P, and imbalance_pct, the worst input |
+| compare_CELL | the same for the cell and, as kit_*, for its nearest kit cell, with mean_P_ps and energy_P_fj for each input, the worst mean_ps and energy_fj of each cell, delay_ratio and energy_ratio |
+
+A multi-input cell switches one input at a time while the others are high, each in its own window that starts after the output has settled. In a compare bench the two cells have separate supplies and input sources, so that each cell's supply charge and input charge are integrated apart. The kit cell is instantiated by name, and signoff supplies it extracted from the kit's own layout.
+
+One bench can be run while designing:
+
+```
+signoff sim signoff/udmon.toml compare_udm_nand2_1 --corner ss
+```
+
+The sizing decks and the records of every sizing attempt are in sizing/.
