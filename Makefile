@@ -19,9 +19,9 @@ endef
 
 # prerequisites run in the order written, because check needs the tests before the sign-off
 .NOTPARALLEL:
-.PHONY: all udmgen views extract characterise signoff test check update clean
+.PHONY: all udmgen views extract characterise signoff report test check update doc clean
 
-all: signoff
+all: report
 
 udmgen:
 	$(call timed,build,cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build $(BUILD)/cmake -j$(JOBS))
@@ -38,10 +38,15 @@ characterise: extract
 signoff: characterise
 	$(call timed,signoff,signoff run $(CONFIG))
 
+# the spec check's own area figure is a bounding box, so the placement area from lvs is judged here;
+# doc/cells.rst must be the one that this run's benches give
+report: signoff
+	$(call timed,report,python3 tools/report/area_check.py --config $(CONFIG) --report $(BUILD)/signoff/udmon/report.json && python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --check doc/cells.rst)
+
 test: characterise
 	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS))
 
-check: test signoff
+check: test report
 
 # copy the rebuilt LEF, Liberty and Verilog over the committed ones, after a change that moves them
 update: characterise
@@ -49,6 +54,10 @@ update: characterise
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/udmon_$(corner).lib) lib/
 	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v $$(dirname cells/*/$$cell.spice)/; done
+
+# write doc/cells.rst from a fresh sign-off run
+doc: signoff
+	python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --out doc/cells.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 are added with the flip-flop. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - R1
+     - OpenROAD's power-switch insertion drops a switch cell that is one row high (PDN-0223). A region of two rows then has no header, and VDD_SW is left without a source.
+     - serious
+     - The headers are instances of the structural netlist, placed in KAPWR columns by the floorplan Tcl. The flow stops when a row of the region lacks its headers.
+     - Not built yet. The header count per region row belongs to the block flow (``plan:block:flow``, ``plan:block:switched_domain``), and the routed check of sign-off stands on ``udmon:routed:run`` until the block exists.
+   * - R2
+     - Headers added by the power grid are absent from the schematic written from the structural netlist, so LVS of the block fails on every run.
+     - serious
+     - As for R1, the headers and the VDD_SW net are part of the structural netlist.
+     - LVS of the routed block in sign-off, not built yet because the block netlist and flow do not exist (``plan:block:netlist``, ``udmon:routed:run``).
+   * - R3
+     - No wire reaches the met2 KAPWR pin of udm_aobuf_1, because the router leaves supply nets alone and the grid reaches only rails, straps and switch pins. The buffers that carry SLEEP have no supply.
+     - serious
+     - KAPWR is a met2 bar across the full cell height, and the grid draws a met2 stripe of the true supply over each KAPWR column and joins it to met4. The flow stops on any unconnected supply pin (check_power_grid).
+     - Not built yet. The check_power_grid stop belongs to the block flow (``plan:block:flow``), and the routed LVS and the monitor bench run with sleep high (``plan:bench:monitor``) need udm_aobuf_1 and the block (``plan:cell:udm_aobuf_1``).
+   * - R4
+     - A region that cuts the rows with a gap leaves its VGND as an island, and a gap narrower than 1.65 um breaks nwell.2a.
+     - serious
+     - The floorplan keeps at least 4 sites between the region and the always-on rows, and the power grid joins the VGND of the region to that of the core.
+     - check_power_grid on VGND in the flow and the routed DRC and LVS, all not built yet (``plan:block:switched_domain``, ``plan:block:flow``, ``udmon:routed:run``).
+   * - R5
+     - Implants drawn around each device leave gaps under 0.38 um beside a kit cell (psdm.1, hvtp.2, npc.2), so abutment fails.
+     - serious
+     - nsdm, psdm, hvtp and npc are drawn as strips across the full cell width at the kit's heights.
+     - The abutment check of sign-off places every pair of row cells and three kit cells side by side in every flip, and passes for udm_inv_1, udm_inv_4 and udm_nand2_1. Each later cell enters the same check when it is added to the library.
+   * - R6
+     - A NOR2 ring with its spare inputs tied high is stuck at 0, and a mux ring whose select picks the wrong data input never starts.
+     - serious
+     - Spare inputs are tied to their non-controlling value (high for a NAND, low for a NOR), and the select of the mux ring holds the data input that the ring uses.
+     - The monitor bench printing a frequency for every ring at tt, on the schematic and then on the extracted block, is not built yet (``plan:bench:monitor``, ``plan:ring:nor2``, ``plan:ring:mux``).
+   * - R7
+     - The stock tap step places tapvpwrvgnd_1 in switched rows, which shorts VDD_SW to the n-well at the true supply. tapvgnd_1 is not a substrate-only tap, as its n-tap sits on a VPB pin of its own, and headers 27 um apart leave cells beyond the 15 um tap distance.
+     - serious
+     - The project's tap script places tapvgnd_1 in the region, and the KAPWR columns are at most 26 um apart. The project's own tap-distance check runs on the routed block.
+     - Routed LVS (no short from VDD_SW to VPWR) and the tap-distance check with a case at 15.1 um that must fail, both not built yet (``plan:check:tap_distance``, ``plan:block:switched_domain``).
+   * - R8
+     - CI overruns 60 minutes on 2 cores. The plan's stages summed to 65 minutes before sign-off, the flip-flop needs about 630 transients per corner, and a fault whose build reruns everything adds two hours.
+     - serious
+     - Stage budgets that sum to 50 minutes, at most 2,000 transients per corner, flip-flop jobs first and one thread for each ngspice. The build of each fault regenerates only the patched cell.
+     - .ci/run prints each stage's time against its budget, the liberty step refuses more than 2,000 transients per corner (tests/characterise/test_command.py), and each ngspice runs one thread through a .spiceinit with num_threads=1. A run on 2 cores (taskset -c 0,1) was measured at 230 s in total, while the block flow, the flip-flop and the faults are not built yet (``plan:block:flow``, ``plan:cell:udm_tffpc_1`` and the ``plan:fault`` rows).
+   * - R9
+     - On the extracted block the monitor bench takes about 20 s of wall time per simulated ns. Watching divide-by-64 outputs at every address would take hours and exceed the 30-minute bench limit of signoff.
+     - serious
+     - The monitor bench watches inner nets in windows of at most 20 ns per corner, and the dividers divide by 32. The full divide chain and every address are simulated at gate level with Liberty delays, and a bench of two flip-flops runs at ring rate.
+     - The time of the monitor bench at ss against its 10-minute budget, not built yet (``plan:bench:monitor``), nor are the gate-level run (``plan:test:gate_level``) and the flip-flop pair bench (``plan:bench:tff_pair``).
+   * - R10
+     - A divide-by-2 source runs at 0.5 to 1.2 GHz, far above the 50 MHz pad limit, and an x1 NAND cannot drive the pad net.
+     - serious
+     - The divide-by-2 source is dropped. Every mon_out source is driven by udm_inv_4 and must stay under the pad limit at ff with the pad load on mon_out, which the project's own run checks until ff is a sign-off corner.
+     - The limit is the row ``mon_out_max_frequency_ff`` of signoff/udmon.limits.toml. The ff run that feeds it and prints every address's frequency, with a case at 51 MHz that must fail, is not built yet (``plan:test:ff_frequency``).
+   * - R11
+     - A balanced NOR2 needs about 2.3 times the kit's area and a balanced decoder more than 1.3 times. The imbalance of NAND4 moves by 26 to 30 % between tt and ss, so the target cannot hold at both corners.
+     - serious
+     - Area limits per cell kind are written as the ``area_CELL`` rows. The imbalance target stands at tt and ss, and a cell that misses it after three attempts is listed as out_of_reach with its measured value.
+     - The balance and compare benches of udm_inv_1, udm_inv_4 and udm_nand2_1 run at tt and ss in sign-off. udm_nand2_1 already shows the case: its input B moves about 21 points between the corners, so it stays at 11.7 % and its row names three sizing records as out of reach. Those of udm_nor2_1, udm_nand4_1 and udm_dec2to4_1, which carry this case, do not exist yet because the cells are not drawn (``plan:cell:udm_nor2_1``, ``plan:cell:udm_nand4_1``, ``plan:cell:udm_dec2to4_1``).
+   * - R12
+     - The first skew readout gave the difference of two cells' skews plus the end offsets (+52 ps at 4 pairs, with the wrong sign), and chains on different select inputs do not cancel.
+     - serious
+     - Chains of N and 2N pairs of the same structure carry both edges, and the skew per pair is the difference of their rise-fall differences divided by N, with N at least 32. The result is compared with the Liberty value.
+     - A chain deck at two lengths, checked against the balance benches of udm_inv_1 and udm_inv_4 and with a case of equal skews that must read 0, is not built yet (``plan:block:skew_chains``).
+   * - R13
+     - Header limits 40 to 125 times looser than the design would pass a tenfold regression.
+     - minor
+     - Limits near the design values, written as the rows ``header_drop``, ``header_wake_up`` and ``header_leakage``.
+     - The header bench, in which a variant twice as leaky or twice as slow must fail, is not built yet (``plan:bench:header``, ``plan:cell:udm_header_1``).
+   * - R14
+     - A composite of four nor3_1 and two inv_1 gives the decoder with E active low.
+     - minor
+     - The composite that udm_dec2to4_1 is measured against is four and3_1 and two inv_1.
+     - The function check of the composite in compare_udm_dec2to4_1 is not built yet because the decoder is not drawn (``udmon:spec:*_udm_dec2to4_1``, ``plan:cell:udm_dec2to4_1``).
