@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from figures import ReportError, figure, read_config, read_report, resolve, shown  # noqa: E402
+from figures import ReportError, enter_root, figure, read_config, read_report, resolve, shown  # noqa: E402
 
 AREA_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\.area_um2$")
 
@@ -70,14 +69,8 @@ def main(argv=None):
     parser.add_argument("--report", default="build/signoff/udmon/report.json")
     arguments = parser.parse_args(argv)
 
-    # work from the root, so that every path in a message reads as it does in the project
     try:
-        os.chdir(arguments.root)
-    except OSError as error:
-        print(f"{parser.prog}: cannot enter the root {arguments.root}: {error.strerror}", file=sys.stderr)
-        return 1
-
-    try:
+        enter_root(arguments.root)
         passed = check(arguments.config, arguments.report, ".")
     except ReportError as error:
         print(f"area_check: {error}", file=sys.stderr)

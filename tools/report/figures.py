@@ -56,6 +56,14 @@ def shown(root, path):
         return str(path)
 
 
+def enter_root(root):
+    """Work from the project root, so that every path in a message reads as it does in the project."""
+    try:
+        os.chdir(root)
+    except OSError as error:
+        raise ReportError(f"cannot enter the root {root}: {error.strerror}") from None
+
+
 def read_text(path, what=None):
     try:
         return Path(path).read_text()
