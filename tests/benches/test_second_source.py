@@ -1,17 +1,8 @@
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
+from conftest import ROOT, run_bench
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "tools" / "characterise"))
-sys.path.insert(0, str(ROOT / "tools" / "report"))
-
-import figures  # noqa: E402
-import liberty  # noqa: E402
-import tables  # noqa: E402
+import liberty
+import tables
 
 LIBERTY = ROOT / "build" / "lib" / "udmon_tt.lib"
 VDD = 1.8
@@ -38,17 +29,6 @@ def delay_close(bench, table):
     return abs(bench - table) <= DELAY_SHARE * table
 
 
-def run_bench(name):
-    # signoff sim also exits 1 when a specification row is missed, which two rows of udm_nand2_1 are;
-    # a failed run shows as a missing or garbled figure in its log
-    result = subprocess.run(["signoff", "sim", "signoff/udmon.toml", name, "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode in (0, 1), result.stdout + result.stderr
-    found = re.search(r"runs in (\S+)", result.stdout)
-    assert found, f"signoff sim named no run folder:\n{result.stdout}"
-    return figures.read_log(ROOT / found.group(1) / name / "tt" / "run.log")
-
-
 def liberty_cell(name):
     found = liberty.read(LIBERTY).find("cell", name)
     assert len(found) == 1, f"{LIBERTY} has {len(found)} cells {name}"
@@ -65,12 +45,12 @@ def delay_at_measurement_point(cell, related, edge):
 
 @pytest.fixture(scope="module")
 def inverter():
-    return run_bench("compare_udm_inv_1")
+    return run_bench("compare_udm_inv_1", "tt")
 
 
 @pytest.fixture(scope="module")
 def nand():
-    return run_bench("compare_udm_nand2_1")
+    return run_bench("compare_udm_nand2_1", "tt")
 
 
 def test_energy_is_the_load_and_input_charged_once_a_cycle(inverter):
