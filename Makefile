@@ -19,7 +19,7 @@ endef
 
 # prerequisites run in the order written, because check needs the tests before the sign-off
 .NOTPARALLEL:
-.PHONY: all udmgen views extract characterise signoff report test check update doc clean
+.PHONY: all udmgen views extract characterise block signoff report test check update doc clean
 
 all: report
 
@@ -30,12 +30,16 @@ views: udmgen
 	$(call timed,views,$(BUILD)/bin/udmgen --out $(BUILD) $(CELLS))
 
 extract: views
-	$(call timed,extract,signoff extract $(CONFIG))
+	$(call timed,extract,signoff extract $(CONFIG) $(CELLS))
 
 characterise: extract
 	$(call timed,characterise,$(MAKE) --no-print-directory -f tools/characterise/jobs.mk -j$(JOBS) BUILD=$(BUILD) CELLS="$(CELLS)" CORNERS="$(CORNERS)")
 
-signoff: characterise
+# the monitor block through OpenROAD-flow-scripts, on the committed LEF and Liberty and the built GDS
+block: characterise
+	$(call timed,block,$(MAKE) --no-print-directory -f block/flow.mk BUILD=$(BUILD) JOBS=$(JOBS))
+
+signoff: block
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # the spec check's own area figure is a bounding box, so the placement area from lvs is judged here;
@@ -43,17 +47,18 @@ signoff: characterise
 report: signoff
 	$(call timed,report,python3 tools/report/area_check.py --config $(CONFIG) --report $(BUILD)/signoff/udmon/report.json && python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --check doc/cells.rst)
 
-test: characterise
+test: block
 	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS))
 
 check: test report
 
-# copy the rebuilt LEF, Liberty and Verilog over the committed ones, after a change that moves them
+# copy the rebuilt LEF, Liberty, Verilog models and block netlist over the committed ones, after a change that moves them
 update: characterise
 	mkdir -p lef lib
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/udmon_$(corner).lib) lib/
 	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v $$(dirname cells/*/$$cell.spice)/; done
+	python3 block/netlist.py --out block/udm_monitor.v
 
 # write doc/cells.rst from a fresh sign-off run
 doc: signoff

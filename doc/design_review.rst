@@ -16,22 +16,22 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - OpenROAD's power-switch insertion drops a switch cell that is one row high (PDN-0223). A region of two rows then has no header, and VDD_SW is left without a source.
      - serious
      - The headers are instances of the structural netlist, placed in KAPWR columns by the floorplan Tcl. The flow stops when a row of the region lacks its headers.
-     - Not built yet. The header count per region row belongs to the block flow (``plan:block:flow``, ``plan:block:switched_domain``), and the routed check of sign-off stands on ``udmon:routed:run`` until the block exists.
+     - Not built yet. The header count per region row belongs to the switched domain's floorplan and flow step (``plan:block:switched_domain``). The routed check of sign-off passes on the first block, udm_monitor, which has no region.
    * - R2
      - Headers added by the power grid are absent from the schematic written from the structural netlist, so LVS of the block fails on every run.
      - serious
      - As for R1, the headers and the VDD_SW net are part of the structural netlist.
-     - LVS of the routed block in sign-off, not built yet because the block netlist and flow do not exist (``plan:block:netlist``, ``udmon:routed:run``).
+     - LVS of the block cell udm_monitor in sign-off, whose schematic tools/block/schematic.py writes from block/udm_monitor.v, passes on the first block (243 devices and 5 ports). The headers and VDD_SW are not in the netlist yet (``plan:block:switched_domain``).
    * - R3
      - No wire reaches the met2 KAPWR pin of udm_aobuf_1, because the router leaves supply nets alone and the grid reaches only rails, straps and switch pins. The buffers that carry SLEEP have no supply.
      - serious
      - KAPWR is a met2 bar across the full cell height, and the grid draws a met2 stripe of the true supply over each KAPWR column and joins it to met4. The flow stops on any unconnected supply pin (check_power_grid).
-     - Not built yet. The check_power_grid stop belongs to the block flow (``plan:block:flow``), and the routed LVS and the monitor bench run with sleep high (``plan:bench:monitor``) need udm_aobuf_1 and the block (``plan:cell:udm_aobuf_1``).
+     - block/check_grid.tcl runs after detailed placement and on the final database of the block flow. It stops the flow when a supply pin of any instance is on no supply net, which check_power_grid alone does not see, and when check_power_grid fails. tests/block/test_check_grid.py disconnects each supply pin of one instance, moves one onto a signal net and removes the met4 straps of VGND, and each must stop the flow. udm_aobuf_1, the KAPWR columns and the monitor bench with sleep high are not built yet (``plan:cell:udm_aobuf_1``, ``plan:block:switched_domain``).
    * - R4
      - A region that cuts the rows with a gap leaves its VGND as an island, and a gap narrower than 1.65 um breaks nwell.2a.
      - serious
      - The floorplan keeps at least 4 sites between the region and the always-on rows, and the power grid joins the VGND of the region to that of the core.
-     - check_power_grid on VGND in the flow and the routed DRC and LVS, all not built yet (``plan:block:switched_domain``, ``plan:block:flow``, ``udmon:routed:run``).
+     - check_power_grid on VGND runs in the flow, and the routed DRC and LVS pass on the first block. The region and its gap are not built yet (``plan:block:switched_domain``).
    * - R5
      - Implants drawn around each device leave gaps under 0.38 um beside a kit cell (psdm.1, hvtp.2, npc.2), so abutment fails.
      - serious
@@ -41,7 +41,7 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - A NOR2 ring with its spare inputs tied high is stuck at 0, and a mux ring whose select picks the wrong data input never starts.
      - serious
      - Spare inputs are tied to their non-controlling value (high for a NAND, low for a NOR), and the select of the mux ring holds the data input that the ring uses.
-     - The monitor bench printing a frequency for every ring at tt, on the schematic and then on the extracted block, is not built yet (``plan:bench:monitor``, ``plan:ring:nor2``, ``plan:ring:mux``).
+     - The monitor bench prints the frequency of the inverter ring and of the NAND2 ring, whose spare inputs are tied high, at tt and ss on the extracted block. It was not run on the schematic first. The NOR2 and mux rings, which carry this case, are not built yet (``plan:ring:nor2``, ``plan:ring:mux``).
    * - R7
      - The stock tap step places tapvpwrvgnd_1 in switched rows, which shorts VDD_SW to the n-well at the true supply. tapvgnd_1 is not a substrate-only tap, as its n-tap sits on a VPB pin of its own, and headers 27 um apart leave cells beyond the 15 um tap distance.
      - serious
@@ -56,12 +56,12 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - On the extracted block the monitor bench takes about 20 s of wall time per simulated ns. Watching divide-by-64 outputs at every address would take hours and exceed the 30-minute bench limit of signoff.
      - serious
      - The monitor bench watches inner nets in windows of at most 20 ns per corner, and the dividers divide by 32. The full divide chain and every address are simulated at gate level with Liberty delays, and a bench of two flip-flops runs at ring rate.
-     - The time of the monitor bench at ss against its 10-minute budget, not built yet (``plan:bench:monitor``), nor are the gate-level run (``plan:test:gate_level``) and the flip-flop pair bench (``plan:bench:tff_pair``).
+     - The monitor bench runs one window of 20 ns per corner on the first block and took about 37 s at ss. The divider stages, the gate-level run and the flip-flop pair bench are not built yet (``plan:bench:monitor``, ``plan:test:gate_level``, ``plan:bench:tff_pair``).
    * - R10
      - A divide-by-2 source runs at 0.5 to 1.2 GHz, far above the 50 MHz pad limit, and an x1 NAND cannot drive the pad net.
      - serious
      - The divide-by-2 source is dropped. Every mon_out source is driven by udm_inv_4 and must stay under the pad limit at ff with the pad load on mon_out, which the project's own run checks until ff is a sign-off corner.
-     - The limit is the row ``mon_out_max_frequency_ff`` of signoff/udmon.limits.toml. The ff run that feeds it and prints every address's frequency, with a case at 51 MHz that must fail, is not built yet (``plan:test:ff_frequency``).
+     - The limit is the row ``mon_out_max_frequency_ff`` of signoff/udmon.limits.toml. udm_inv_4 drives mon_out in the first block, whose undivided rings reach mon_out at 386 and 254 MHz at tt, so the row stands on signoff/pending with those figures. The ff run that feeds it and prints every address's frequency, with a case at 51 MHz that must fail, is not built yet (``plan:test:ff_frequency``).
    * - R11
      - A balanced NOR2 needs about 2.3 times the kit's area and a balanced decoder more than 1.3 times. The imbalance of NAND4 moves by 26 to 30 % between tt and ss, so the target cannot hold at both corners.
      - serious

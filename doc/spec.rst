@@ -53,6 +53,9 @@ Limits
    * - Every mon_out source with 50 fF on mon_out, ff (1.95 V, -40 C)
      - at most 50 MHz
      - mon_out_max_frequency_ff
+   * - Frequency on mon_out over the selected source's own, tt and ss
+     - 0.98 to 1.02
+     - mon_out_follows_RING, from bench monitor
 
 The area is the placement area, cell width times the 2.72 um row height. A cell without a series pull-up may take 1.3 times the kit cell. udm_nor2_1 may take 2.5 times, because each of its two series p devices must be about twice as wide as the pull-up of a balanced inverter. udm_dec2to4_1 is held to 1.3 times the composite of four sky130_fd_sc_hd__and3_1 and two sky130_fd_sc_hd__inv_1, which computes the same function with E active high.
 
@@ -106,6 +109,11 @@ The area is the placement area, cell width times the 2.72 um row height. A cell 
      - 14.63904
 
 udm_header_1 has no kit counterpart and so no area, delay or energy row.
+
+Monitor block
+-------------
+
+The monitor rows are measured on the routed block as ``signoff extract`` writes it, with 50 fF on mon_out. A source's frequency is taken between rising edges at 50 % of the supply, once the ring has made a full lap after en rises. Each source is measured on the net of its ring's last stage and again on mon_out while sel selects it, and the two must agree, so that the selection passes the source unchanged. Each simulation window is at most 20 ns long, so at ss a ring's frequency rests on one or two periods.
 
 Misses
 ------

@@ -1,0 +1,90 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "block"
+sys.path.insert(0, str(ROOT / "tools" / "block"))
+
+import ring_frequency  # noqa: E402
+
+NETLIST = CASES / "ring.v"
+LIBERTY = CASES / "ring.lib"
+SPEF = CASES / "ring.spef"
+
+# by hand from the case's linear tables: the slews settle at 46.667 ps rising and 53.333 ps
+# falling, and the three stages take 311.667, 286.667 and 309.167 ps for a rise and a fall
+HAND_MHZ = 1e3 / 0.9075
+
+# with each delay taken at the slew of its own edge instead, the lap is 10 ps shorter
+SWAPPED_MHZ = 1e3 / 0.8975
+
+
+def predict(netlist=NETLIST, spef=SPEF, liberty=LIBERTY):
+    return ring_frequency.predict(netlist, [liberty], spef, ["r"])["r"]
+
+
+def test_the_lap_is_the_hand_figure():
+    assert predict() == pytest.approx(HAND_MHZ, rel=1e-5)
+    assert predict() != pytest.approx(SWAPPED_MHZ, rel=1e-3)
+
+
+def test_femtofarads_scale(tmp_path):
+    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    for net, picofarads in (("*3", "0.001"), ("*4", "0.002"), ("*5", "0.0005")):
+        text = text.replace(f"*D_NET {net} {picofarads}", f"*D_NET {net} {float(picofarads) * 1e3}")
+    (tmp_path / "ff.spef").write_text(text)
+    assert predict(spef=tmp_path / "ff.spef") == pytest.approx(HAND_MHZ, rel=1e-5)
+
+
+def test_more_wire_slows_the_ring(tmp_path):
+    (tmp_path / "heavy.spef").write_text(SPEF.read_text().replace("*D_NET *4 0.002", "*D_NET *4 0.004"))
+    assert predict(spef=tmp_path / "heavy.spef") < HAND_MHZ
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*D_NET *4 0.002", "*D_NET *4 two", "unreadable capacitance"),
+    ("*D_NET *4 0.002", "*D_NET *4", "unreadable net line"),
+    ("*D_NET *4 0.002\n", "", "no net r_1"),
+    ("*C_UNIT 1 PF\n", "", "no \\*C_UNIT"),
+    ("*4 r_1\n", "*4 r_1 extra\n", "unreadable name map line"),
+])
+def test_a_garbled_spef_fails(tmp_path, old, new, message):
+    text = SPEF.read_text()
+    assert old in text
+    (tmp_path / "bad.spef").write_text(text.replace(old, new, 1))
+    with pytest.raises(ring_frequency.RingError, match=message):
+        predict(spef=tmp_path / "bad.spef")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("udm_inv_1 second (.A(r_1), .Y(r_2));", "udm_inv_1 second (.A(en), .Y(r_2));", "second has 0 inputs on ring r"),
+    ("udm_inv_1 tap (.A(r_2), .Y(out));", "udm_inv_1 tap (.A(r_2), .Y(r_2));", "net r_2 has two drivers"),
+    ("udm_nand2_1 gate (.A(en), .B(r_2), .Y(r_0));", "udm_nand2_1 gate (.A(en), .B(r_2), .Y(en));", "r_0 has no driver"),
+    ("udm_inv_1 first", "udm_inv_9 first", "no cell udm_inv_9"),
+    ("wire r_0, r_1, r_2;", "wire r_0, r_1;", "fewer than three"),
+])
+def test_a_broken_ring_fails(tmp_path, old, new, message):
+    text = NETLIST.read_text()
+    assert old in text
+    (tmp_path / "bad.v").write_text(text.replace(old, new, 1))
+    with pytest.raises((ring_frequency.RingError, ring_frequency.schematic.NetlistError), match=message):
+        predict(netlist=tmp_path / "bad.v")
+
+
+def test_a_missing_arc_fails(tmp_path):
+    text = LIBERTY.read_text()
+    assert 'related_pin : "B";' in text
+    (tmp_path / "bad.lib").write_text(text.replace('related_pin : "B";', 'related_pin : "C";'))
+    with pytest.raises(ring_frequency.RingError, match="no cell_rise of udm_nand2_1 from B"):
+        predict(liberty=tmp_path / "bad.lib")
+
+
+def test_a_missing_file_fails_and_prints_nothing(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "block" / "ring_frequency.py"), str(NETLIST),
+                             "--liberty", str(LIBERTY), "--spef", str(tmp_path / "none.spef"), "--ring", "r"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "none.spef" in result.stderr and result.stdout == ""
