@@ -35,9 +35,10 @@ extract: views
 characterise: extract
 	$(call timed,characterise,$(MAKE) --no-print-directory -f tools/characterise/jobs.mk -j$(JOBS) BUILD=$(BUILD) CELLS="$(CELLS)" CORNERS="$(CORNERS)")
 
-# the monitor block through OpenROAD-flow-scripts, on the committed LEF and Liberty and the built GDS
+# the monitor block through OpenROAD-flow-scripts, on the committed LEF and Liberty and the built GDS,
+# then extracted for the project's own start-up runs
 block: characterise
-	$(call timed,block,$(MAKE) --no-print-directory -f block/flow.mk BUILD=$(BUILD) JOBS=$(JOBS))
+	$(call timed,block,$(MAKE) --no-print-directory -f block/flow.mk BUILD=$(BUILD) JOBS=$(JOBS) && signoff extract $(CONFIG) udm_monitor)
 
 signoff: block
 	$(call timed,signoff,signoff run $(CONFIG))

@@ -32,4 +32,7 @@ cload mon_out 0 {load}
 .meas tran follow_nand2_ratio param='mon_out_nand2_mhz / nand2_ring_mhz'
 .meas tran slowest_source_mhz param='min(mon_out_inv_mhz, mon_out_nand2_mhz)'
 .meas tran fastest_source_mhz param='max(mon_out_inv_mhz, mon_out_nand2_mhz)'
+
+* the tie of the NAND2 ring's spare inputs, under the coupling of the 30 switching inputs beside it
+.meas tran tie_hi_min_v min v(xdut.tie_hi) from=1n to=20n
 .end

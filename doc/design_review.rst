@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 are added with the flip-flop. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
+The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 are added with the flip-flop. Findings R22 to R27 come from the review of the first monitor block, whose reviewer had only the requirements and the plan and worked each case with ngspice on the block's extraction at tt, ss and ff. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - CI overruns 60 minutes on 2 cores. The plan's stages summed to 65 minutes before sign-off, the flip-flop needs about 630 transients per corner, and a fault whose build reruns everything adds two hours.
      - serious
      - Stage budgets that sum to 50 minutes, at most 2,000 transients per corner, flip-flop jobs first and one thread for each ngspice. The build of each fault regenerates only the patched cell.
-     - .ci/run prints each stage's time against its budget, the liberty step refuses more than 2,000 transients per corner (tests/characterise/test_command.py), and each ngspice runs one thread through a .spiceinit with num_threads=1. A clean clone on 2 cores (taskset -c 0,1) took 227 s in total, 104 s of it for characterisation and 27 s for the sign-off run and reports, while the block flow, the flip-flop and the faults are not built yet (``plan:block:flow``, ``plan:cell:udm_tffpc_1`` and the ``plan:fault`` rows).
+     - .ci/run prints each stage's time against its budget, the liberty step refuses more than 2,000 transients per corner (tests/characterise/test_command.py), and each ngspice runs one thread through a .spiceinit with num_threads=1. A clean clone on 2 cores (taskset -c 0,1) with the first monitor block took 381 s in total, 99 s of it for characterisation, 64 s for the block flow and 91 s for the sign-off run and reports. The flip-flop and the faults are not built yet (``plan:cell:udm_tffpc_1`` and the ``plan:fault`` rows).
    * - R9
      - On the extracted block the monitor bench takes about 20 s of wall time per simulated ns. Watching divide-by-64 outputs at every address would take hours and exceed the 30-minute bench limit of signoff.
      - serious
@@ -82,3 +82,33 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - minor
      - The composite that udm_dec2to4_1 is measured against is four and3_1 and two inv_1.
      - The function check of the composite in compare_udm_dec2to4_1 is not built yet because the decoder is not drawn (``udmon:spec:*_udm_dec2to4_1``, ``plan:cell:udm_dec2to4_1``).
+   * - R22
+     - en held high while the supply ramps starts both rings with three edges, which then run for good: at ff the inverter ring ran at 1562 MHz (3.0 times 521 MHz) and the NAND2 ring at 1053 to 1058 MHz. It is the case of R16 in the always-on rings, which R16's interlock does not guard.
+     - serious
+     - en must be low while the supply ramps, as the port table of doc/monitor.rst states. The monitor bench starts from an operating point with en low.
+     - tests/block/test_start_up.py ramps the supply in 1 ns at ss with en high and expects one edge. It is kept as a listed miss (strict xfail), because both rings run at three times their frequency (780 and 468 MHz against 249 and 157 MHz).
+   * - R23
+     - A low pulse on en shorter than half a ring period, while the gate's output is low, stays in the ring as two more edges. At ff, 300 ps and 600 ps low left the inverter ring at 1597 and 1562 MHz to the end of an 18 ns run, and at ss 600 ps left the NAND2 ring at 3.3 times its frequency. The enable of the switched ring (en and ready) is exposed in the same way while it is awake.
+     - serious
+     - en must stay low for at least one period of the slowest ring at ss (6.4 ns, the NAND2 ring) before it rises again, as doc/monitor.rst states. The limit is to be revised as slower rings are added.
+     - tests/block/test_start_up.py at ss: a 600 ps low pulse is kept as a listed miss (both rings at three times their frequency), and 6.4 ns low must restart both rings with one edge, which passes. The switched ring's enable is not built yet (``plan:ring:switched_inv``).
+   * - R24
+     - The block holds the kit's tie cell sky130_fd_sc_hd__conb_1 for the NAND2 ring's spare inputs, which departs from a netlist of udmon cells and from fill and tap cells that hold no devices, because conb_1 holds two poly resistors. Electrically it holds: tie_hi stayed within 0.1 mV of VPWR at tt, ss and ff with the 30 inputs beside it switching.
+     - minor
+     - The block keeps conb_1, and its schematic takes the kit's subcircuit. Tying the spare inputs to en was rejected, because every stage would then switch at once when en rises (reasoned, not simulated).
+     - LVS of the block cell in sign-off (243 devices, both resistors among them) and the monitor bench's tie_hi_min_v at tt and ss. A udmon tie cell is not in the plan.
+   * - R25
+     - Without dividers the 50 MHz limit of R10 fails: at ff mon_out carries 520.6 MHz from the inverter ring and 348.6 MHz from the NAND2 ring. Divided by 32 they would be 16.3 and 10.9 MHz.
+     - minor
+     - The row ``mon_out_max_frequency_ff`` stands on signoff/pending with the figures measured so far until the dividers exist.
+     - The review's own run at ff. The project's ff run is not written yet (``plan:test:ff_frequency``, ``plan:block:dividers``).
+   * - R26
+     - A change of sel[0] while the rings run cuts the current pulse on mon_out short. At tt, sel falling gave a low pulse of 233 ps that reached only 0.236 V, against a half period of 1295 ps. mon_out never stuck.
+     - minor
+     - mon_out carries the new source from its second edge after sel settles, as doc/monitor.rst states. The monitor bench measures mon_out from 1 ns after sel[0] rises.
+     - The rows ``mon_out_follows_inv`` and ``mon_out_follows_nand2`` at tt and ss, which measure one whole period on mon_out before and after the step.
+   * - R27
+     - At ss one 20 ns window cannot show two whole periods of both rings on mon_out around a step of sel. With sel high for 9 ns the review saw one NAND2 period (14.36 to 20.78 ns).
+     - minor
+     - sel[0] rises at 8 ns, each source on mon_out is measured over one whole period, and each ring's frequency is also taken on its own net. The review proposed matching every mon_out edge to an edge of the selected ring instead, which was not adopted.
+     - The follow rows at tt and ss, and the planted fault monitor_wrong_ring, which wires the inverter ring to address 1. The faults check of sign-off shows it caught by ``mon_out_follows_nand2`` (1.48 at tt and 1.56 at ss).

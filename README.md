@@ -59,7 +59,7 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | lef/, lib/ | the committed LEF abstracts and the Liberty of each corner (udmon_tt.lib, udmon_ss.lib) |
 | tools/ | udmgen, the characteriser in tools/characterise, the area check and cells page in tools/report, and the block's schematic writer and ring-frequency prediction in tools/block |
 | block/ | the monitor's netlist and its generator, the flow configuration, the power grid and its check |
-| tests/ | GoogleTest cases of the geometry core (tests/unit), pytest cases of the characteriser (tests/characterise) and the report tools (tests/report), the second-source checks of the compare and monitor benches (tests/benches), the block tools and the flow's supply check (tests/block), the checks of the sizing decks and sweep (tests/sizing) and the scripts they call |
+| tests/ | GoogleTest cases of the geometry core (tests/unit), pytest cases of the characteriser (tests/characterise) and the report tools (tests/report), the second-source checks of the compare and monitor benches (tests/benches), the block tools, the flow's supply check and the block's start-up cases (tests/block), the checks of the sizing decks and sweep (tests/sizing) and the scripts they call, the inputs of the project's own cases (tests/cases) and the patches of the planted faults that sign-off's faults check applies (tests/faults) |
 | benches/ | the balance and compare benches of each cell, the monitor bench, and the sizing decks and records in benches/sizing |
 | doc/ | the specification (spec.rst), the cells beside the kit (cells.rst, generated), the monitor block (monitor.rst) and the design review table (design_review.rst) |
 | signoff/ | udmon.toml, udmon.limits.toml (the specification's rows) and pending |

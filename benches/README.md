@@ -9,7 +9,7 @@ Each cell has two benches, plain ngspice decks that `signoff run` simulates at t
 
 A multi-input cell switches one input at a time while the others are high, each in its own window that starts after the output has settled. In a compare bench the two cells have separate supplies and input sources, so that each cell's supply charge and input charge are integrated apart. The kit cell is instantiated by name, and signoff supplies it extracted from the kit's own layout.
 
-The monitor bench runs on the routed block udm_monitor, extracted like a cell, with 50 fF on mon_out. en rises at 0.2 ns and sel[0] at 8 ns, in one window of 20 ns. It prints each ring's frequency on the net of its last stage (inv_ring_mhz, nand2_ring_mhz), each source's frequency on mon_out while it is selected (mon_out_inv_mhz, measured from 1 ns, and mon_out_nand2_mhz, from 9 ns), their ratios to the rings' own (follow_inv_ratio, follow_nand2_ratio), and slowest_source_mhz and fastest_source_mhz. A ring's frequency rests on two periods of the inverter ring and one of the NAND2 ring, because at ss the NAND2 ring's period is 6.4 ns.
+The monitor bench runs on the routed block udm_monitor, extracted like a cell, with 50 fF on mon_out. en rises at 0.2 ns and sel[0] at 8 ns, in one window of 20 ns. It prints each ring's frequency on the net of its last stage (inv_ring_mhz, nand2_ring_mhz), each source's frequency on mon_out while it is selected (mon_out_inv_mhz, measured from 1 ns, and mon_out_nand2_mhz, from 9 ns), their ratios to the rings' own (follow_inv_ratio, follow_nand2_ratio), slowest_source_mhz and fastest_source_mhz, and tie_hi_min_v, the lowest level of the NAND2 ring's tie while the rings run. A ring's frequency rests on two periods of the inverter ring and one of the NAND2 ring, because at ss the NAND2 ring's period is 6.4 ns.
 
 One bench can be run while designing:
 
