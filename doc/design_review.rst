@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 are added with the flip-flop. Findings R22 to R27 come from the review of the first monitor block, whose reviewer had only the requirements and the plan and worked each case with ngspice on the block's extraction at tt, ss and ff. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
+The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 are added with the flip-flop. Findings R22 to R27 come from a review of the first monitor block that was given only the requirements and the plan and worked each case with ngspice on the block's extraction at tt, ss and ff. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,48 @@ import ring_frequency  # noqa: E402
 
 NETLIST = CASES / "ring.v"
 LIBERTY = CASES / "ring.lib"
-SPEF = CASES / "ring.spef"
+
+# the case's parasitics, written for each test because SPEF files are not committed
+SPEF_TEXT = """*SPEF "ieee 1481-1999"
+*DESIGN "ring"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 en
+*2 out
+*3 r_0
+*4 r_1
+*5 r_2
+
+*PORTS
+en I
+out O
+
+*D_NET *3 0.001
+*CONN
+*I gate:Y O
+*I first:A I
+*END
+
+*D_NET *4 0.002
+*CONN
+*I first:Y O
+*I second:A I
+*END
+
+*D_NET *5 0.0005
+*CONN
+*I second:Y O
+*I gate:B I
+*I tap:A I
+*END
+"""
 
 # by hand from the case's linear tables: the slews settle at 46.667 ps rising and 53.333 ps
 # falling, and the three stages take 311.667, 286.667 and 309.167 ps for a rise and a fall
@@ -22,26 +63,33 @@ HAND_MHZ = 1e3 / 0.9075
 SWAPPED_MHZ = 1e3 / 0.8975
 
 
-def predict(netlist=NETLIST, spef=SPEF, liberty=LIBERTY):
+@pytest.fixture
+def spef(tmp_path):
+    path = tmp_path / "ring.spef"
+    path.write_text(SPEF_TEXT)
+    return path
+
+
+def predict(spef, netlist=NETLIST, liberty=LIBERTY):
     return ring_frequency.predict(netlist, [liberty], spef, ["r"])["r"]
 
 
-def test_the_lap_is_the_hand_figure():
-    assert predict() == pytest.approx(HAND_MHZ, rel=1e-5)
-    assert predict() != pytest.approx(SWAPPED_MHZ, rel=1e-3)
+def test_the_lap_is_the_hand_figure(spef):
+    assert predict(spef) == pytest.approx(HAND_MHZ, rel=1e-5)
+    assert predict(spef) != pytest.approx(SWAPPED_MHZ, rel=1e-3)
 
 
 def test_femtofarads_scale(tmp_path):
-    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = SPEF_TEXT.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     for net, picofarads in (("*3", "0.001"), ("*4", "0.002"), ("*5", "0.0005")):
         text = text.replace(f"*D_NET {net} {picofarads}", f"*D_NET {net} {float(picofarads) * 1e3}")
     (tmp_path / "ff.spef").write_text(text)
-    assert predict(spef=tmp_path / "ff.spef") == pytest.approx(HAND_MHZ, rel=1e-5)
+    assert predict(tmp_path / "ff.spef") == pytest.approx(HAND_MHZ, rel=1e-5)
 
 
 def test_more_wire_slows_the_ring(tmp_path):
-    (tmp_path / "heavy.spef").write_text(SPEF.read_text().replace("*D_NET *4 0.002", "*D_NET *4 0.004"))
-    assert predict(spef=tmp_path / "heavy.spef") < HAND_MHZ
+    (tmp_path / "heavy.spef").write_text(SPEF_TEXT.replace("*D_NET *4 0.002", "*D_NET *4 0.004"))
+    assert predict(tmp_path / "heavy.spef") < HAND_MHZ
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -52,11 +100,10 @@ def test_more_wire_slows_the_ring(tmp_path):
     ("*4 r_1\n", "*4 r_1 extra\n", "unreadable name map line"),
 ])
 def test_a_garbled_spef_fails(tmp_path, old, new, message):
-    text = SPEF.read_text()
-    assert old in text
-    (tmp_path / "bad.spef").write_text(text.replace(old, new, 1))
+    assert old in SPEF_TEXT
+    (tmp_path / "bad.spef").write_text(SPEF_TEXT.replace(old, new, 1))
     with pytest.raises(ring_frequency.RingError, match=message):
-        predict(spef=tmp_path / "bad.spef")
+        predict(tmp_path / "bad.spef")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -66,20 +113,20 @@ def test_a_garbled_spef_fails(tmp_path, old, new, message):
     ("udm_inv_1 first", "udm_inv_9 first", "no cell udm_inv_9"),
     ("wire r_0, r_1, r_2;", "wire r_0, r_1;", "fewer than three"),
 ])
-def test_a_broken_ring_fails(tmp_path, old, new, message):
+def test_a_broken_ring_fails(tmp_path, spef, old, new, message):
     text = NETLIST.read_text()
     assert old in text
     (tmp_path / "bad.v").write_text(text.replace(old, new, 1))
     with pytest.raises((ring_frequency.RingError, ring_frequency.schematic.NetlistError), match=message):
-        predict(netlist=tmp_path / "bad.v")
+        predict(spef, netlist=tmp_path / "bad.v")
 
 
-def test_a_missing_arc_fails(tmp_path):
+def test_a_missing_arc_fails(tmp_path, spef):
     text = LIBERTY.read_text()
     assert 'related_pin : "B";' in text
     (tmp_path / "bad.lib").write_text(text.replace('related_pin : "B";', 'related_pin : "C";'))
     with pytest.raises(ring_frequency.RingError, match="no cell_rise of udm_nand2_1 from B"):
-        predict(liberty=tmp_path / "bad.lib")
+        predict(spef, liberty=tmp_path / "bad.lib")
 
 
 def test_a_missing_file_fails_and_prints_nothing(tmp_path):
