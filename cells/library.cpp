@@ -8,6 +8,7 @@ const std::vector<Entry>& library()
         {"udm_inv_1", udm_inv_1},
         {"udm_inv_4", udm_inv_4},
         {"udm_nand2_1", udm_nand2_1},
+        {"udm_tffpc_1", udm_tffpc_1},
     };
     return cells;
 }

@@ -11,6 +11,7 @@ namespace udm {
 Cell udm_inv_1();
 Cell udm_inv_4();
 Cell udm_nand2_1();
+Cell udm_tffpc_1();
 
 struct Entry {
     std::string name;

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 are added with the flip-flop. Findings R22 to R27 come from a review of the first monitor block that was given only the requirements and the plan and worked each case with ngspice on the block's extraction at tt, ss and ff. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
+The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 came with the flip-flop. Findings R22 to R27 come from a review of the first monitor block that was given only the requirements and the plan and worked each case with ngspice on the block's extraction at tt, ss and ff. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,41 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - minor
      - The composite that udm_dec2to4_1 is measured against is four and3_1 and two inv_1.
      - The function check of the composite in compare_udm_dec2to4_1 is not built yet because the decoder is not drawn (``udmon:spec:*_udm_dec2to4_1``, ``plan:cell:udm_dec2to4_1``).
+   * - R15
+     - In the edge-triggered flip-flop built from NAND gates alone, the output SR latch makes Q and Q_N each fall one gate after they would rise. The two errors add up to the delays of both output gates whatever the sizes, so sizing only moves the error from one output to the other.
+     - serious
+     - udm_tffpc_1 is a static master-slave flip-flop with transmission gates, and each output has its own inverter from a slave storage node.
+     - The schematic study in benches/tffpc_study keeps the NAND-only form beside the master-slave form at tt and ss. Sign-off's balance_udm_tffpc_1 bench measures both outputs of the extracted cell against the 10 % row imbalance_udm_tffpc_1.
+   * - R16
+     - Waking the switched domain with en high lets all 31 stages cross their midpoint together, so several edges can start and run for ever at a multiple of the ring frequency.
+     - serious
+     - A wake interlock in the always-on rows holds the switched ring's enable low until the second div1 edge after sleep falls.
+     - Not built yet: the wake bench belongs to the switched domain (``plan:case:switched_ring_wake``, ``plan:block:switched_domain``).
+   * - R17
+     - With preset and clear in the feedback gates of the latches, each acts only while its latch holds. With CLK low a preset does not set Q, with CLK high a clear does not clear it, and with both low Q follows CLK.
+     - serious
+     - PRE_B and CLR_B act in the unclocked forward gates of both latches (mf = !(pre | m & CLR_B) in the master and sf = !(PRE_B & (s | clr)) in the slave), so each works at either level of CLK. Preset dominates when both are low, and that state is static.
+     - benches/tffpc_async.sp asserts preset, clear and both together with CLK held low and held high, on the extracted cell at tt and ss, and the tffpc_* rows bound every output level during and after each assertion. Sign-off's logic check of udm_tffpc_1 passes against its Verilog model, and the planted fault tffpc_preset_clear_swapped must fail it.
+   * - R18
+     - If a stopped clock of the wake interlock rests low, the second flip-flop toggles one clock-to-Q after the first on the same div1 edge, so ready can rise before VDD_SW is up.
+     - serious
+     - Stopped interlock clocks rest high (CLK1 = div1 OR Q1, CLK2 = div1 OR Q1_N OR Q2), which relies on the clear of R17 working with CLK high.
+     - The clear at CLK high is shown by benches/tffpc_async.sp. The interlock and its wake bench are not built yet (``plan:case:switched_ring_wake``).
+   * - R19
+     - A pending row keyed to signoff for a part that the configuration does not hold yet has nothing failing under it, which fails the run.
+     - minor
+     - Such parts stand on signoff/pending under the project's own key, plan:.
+     - Every sign-off run: the verdict stays SIGNOFF OPEN with the plan: rows listed.
+   * - R20
+     - A wake bench of 30 mismatch samples of the whole block costs at least 22 core-minutes and pushes CI past its budget.
+     - serious
+     - Nominal wake runs at tt and ss over three sleep phases, and 8 mismatch samples of the switched ring and its interlock alone.
+     - Not built yet (``plan:case:switched_ring_wake``).
+   * - R21
+     - In the master-slave flip-flop the slave node falls as soon as CLK opens the transmission gate's n device but rises only after the local clock inverter has switched, so with equal stages Q and Q_N are out of balance.
+     - minor
+     - The output inverters are skewed: the Q inverter has a wide n device and a narrow p device, and the Q_N inverter the reverse.
+     - The schematic study in benches/tffpc_study gives both outputs at tt and ss with equal stages and with the chosen sizes, and the balance_udm_tffpc_1 bench measures the extracted cell.
    * - R22
      - en held high while the supply ramps starts both rings with three edges, which then run for good: at ff the inverter ring ran at 1562 MHz (3.0 times 521 MHz) and the NAND2 ring at 1053 to 1058 MHz. It is the case of R16 in the always-on rings, which R16's interlock does not guard.
      - serious

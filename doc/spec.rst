@@ -6,7 +6,7 @@ Every udmon cell is sized so that its outputs rise and fall in the same time, an
 Measurement point
 -----------------
 
-Delays are taken from 50 % of the input to 50 % of the output. The input is an ideal straight ramp of 80 ps from 20 % to 80 % of the supply (133.3 ps rail to rail). The output carries 10 fF for each unit of drive, so 10 fF for an x1 cell and 40 fF for an x4 cell. Each input of a multi-input cell is switched in turn while the other inputs hold their non-controlling value, and the worst input sets the figure. Rise and fall name the edge of the output.
+Delays are taken from 50 % of the input to 50 % of the output. The input is an ideal straight ramp of 80 ps from 20 % to 80 % of the supply (133.3 ps rail to rail). The output carries 10 fF for each unit of drive, so 10 fF for an x1 cell and 40 fF for an x4 cell. Each input of a multi-input cell is switched in turn while the other inputs hold their non-controlling value, and the worst input sets the figure. Rise and fall name the edge of the output. For the flip-flop udm_tffpc_1 the ramp is on CLK, both Q and Q_N carry the load, and the worse output sets the figure. Its energy per output transition is taken over two CLK cycles, in which each output rises and falls once.
 
 Imbalance is the difference between the rise and fall delays over their mean:
 

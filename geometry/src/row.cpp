@@ -113,4 +113,33 @@ void via(Cell& cell, Coord cx, Coord cy, const std::string& net)
     cell.rect("via", cx - via_cut / 2, cy - via_cut / 2, cx + via_cut / 2, cy + via_cut / 2, net);
 }
 
+void wire(Cell& cell, const std::string& layer, Coord width, const std::vector<Point>& points,
+          const std::string& net)
+{
+    if (points.size() < 2)
+        throw DescriptionError(cell.name() + ": " + layer + " wire of " + net + " has fewer than two points");
+    if (width <= 0 || width % 2)
+        throw DescriptionError(cell.name() + ": " + layer + " wire of " + net + " has width " +
+                               std::to_string(width) + ", not a positive even number");
+    const Coord h = width / 2;
+    for (std::size_t i = 1; i < points.size(); ++i) {
+        const Point a = points[i - 1];
+        const Point b = points[i];
+        if (a.x != b.x && a.y != b.y)
+            throw DescriptionError(cell.name() + ": " + layer + " wire of " + net + " steps diagonally from (" +
+                                   std::to_string(a.x) + ", " + std::to_string(a.y) + ") to (" +
+                                   std::to_string(b.x) + ", " + std::to_string(b.y) + ")");
+        cell.rect(layer, std::min(a.x, b.x) - h, std::min(a.y, b.y) - h, std::max(a.x, b.x) + h,
+                  std::max(a.y, b.y) + h, net);
+    }
+}
+
+Rect mcon_pad(Cell& cell, Coord cx, Coord cy, const std::string& net)
+{
+    mcon(cell, cx, cy, net);
+    Rect pad{cx - met1_pad_long / 2, cy - met1_pad_short / 2, cx + met1_pad_long / 2, cy + met1_pad_short / 2};
+    cell.rect("met1", pad, net);
+    return pad;
+}
+
 }  // namespace udm::row

@@ -206,3 +206,45 @@ TEST(Description, OutlineDirectionDoesNotMatter)
     EXPECT_TRUE(a.empty());
     EXPECT_EQ(boost::polygon::area(udm::merge(backward).on("met1", "A")), 300 * 300);
 }
+
+TEST(Wire, PathCornersAndEndsAreSquare)
+{
+    auto cell = test::small_cell("t_wire");
+    udm::row::wire(cell, "met1", 140, {{200, 600}, {600, 600}, {600, 900}}, "A");
+    udm::PolygonSet expected;
+    expected.insert(boost::polygon::rectangle_data<udm::Coord>(130, 530, 670, 670));
+    expected.insert(boost::polygon::rectangle_data<udm::Coord>(530, 530, 670, 970));
+    udm::PolygonSet drawn = udm::merge(cell).on("met1", "A");
+    drawn ^= expected;
+    EXPECT_TRUE(drawn.empty());
+}
+
+TEST(Wire, DiagonalStepIsRefused)
+{
+    auto cell = test::small_cell("t_wire_diagonal");
+    EXPECT_THROW(udm::row::wire(cell, "met1", 140, {{200, 600}, {205, 900}}, "A"), udm::DescriptionError);
+}
+
+TEST(Wire, OddWidthIsRefused)
+{
+    auto cell = test::small_cell("t_wire_odd");
+    EXPECT_THROW(udm::row::wire(cell, "met1", 145, {{200, 600}, {600, 600}}, "A"), udm::DescriptionError);
+}
+
+TEST(Wire, OnePointIsRefused)
+{
+    auto cell = test::small_cell("t_wire_point");
+    EXPECT_THROW(udm::row::wire(cell, "li1", 170, {{200, 600}}, "A"), udm::DescriptionError);
+}
+
+TEST(Wire, MconLandingCoversTheCutByTheRuleMargins)
+{
+    auto cell = test::small_cell("t_mcon_pad");
+    cell.rect("li1", 300, 1000, 470, 1320, "A");
+    const udm::Rect pad = udm::row::mcon_pad(cell, 385, 1160, "A");
+    EXPECT_EQ(pad.x1 - pad.x0, 290);
+    EXPECT_EQ(pad.y1 - pad.y0, 230);
+    EXPECT_EQ(pad.x0, 385 - 85 - 60);
+    EXPECT_EQ(pad.y0, 1160 - 85 - 30);
+    expect_written(cell);
+}

@@ -179,7 +179,7 @@ TEST_P(LibraryCell, RebuildIsByteIdentical)
     }
 }
 
-INSTANTIATE_TEST_SUITE_P(Library, LibraryCell, testing::Values("udm_inv_1", "udm_inv_4", "udm_nand2_1"),
+INSTANTIATE_TEST_SUITE_P(Library, LibraryCell, testing::Values("udm_inv_1", "udm_inv_4", "udm_nand2_1", "udm_tffpc_1"),
                          [](const auto& info) { return info.param; });
 
 TEST(Library, EveryCellIsTested)
@@ -187,7 +187,7 @@ TEST(Library, EveryCellIsTested)
     std::vector<std::string> names;
     for (const auto& entry : udm::library())
         names.push_back(entry.name);
-    EXPECT_EQ(names, (std::vector<std::string>{"udm_inv_1", "udm_inv_4", "udm_nand2_1"}));
+    EXPECT_EQ(names, (std::vector<std::string>{"udm_inv_1", "udm_inv_4", "udm_nand2_1", "udm_tffpc_1"}));
 }
 
 TEST(Antenna, InverterAreasMatchTheirFingers)

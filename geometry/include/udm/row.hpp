@@ -86,4 +86,18 @@ Rect gate_contact(Cell& cell, Coord cx, const std::string& net);
 void mcon(Cell& cell, Coord cx, Coord cy, const std::string& net);
 void via(Cell& cell, Coord cx, Coord cy, const std::string& net);
 
+// met1 wires inside a cell
+constexpr Coord met1_width = 140;
+constexpr Coord met1_pad_long = 290;   // mcon plus 60 on two opposite sides
+constexpr Coord met1_pad_short = 230;  // and 30 on the other two
+
+// a Manhattan path of the given width through the points, each end carried on by half the
+// width so that corners and ends are square; a diagonal step, an odd width or fewer than
+// two points are refused
+void wire(Cell& cell, const std::string& layer, Coord width, const std::vector<Point>& points,
+          const std::string& net);
+
+// mcon at (cx, cy) with its met1 landing, long in x; returns the landing
+Rect mcon_pad(Cell& cell, Coord cx, Coord cy, const std::string& net);
+
 }  // namespace udm::row

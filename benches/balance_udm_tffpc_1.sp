@@ -1,0 +1,34 @@
+balance of udm_tffpc_1 at the measurement point, CLK to Q and to Q_N, toggling from a clear
+.param ramp = {80p / 0.6}
+.param load = 10f
+
+* CLR_B is low from the start, so the operating point is the cleared state (Q low), and rises at 0.2 ns.
+* CLK rises at 1.2 ns (Q rises, Q_N falls) and at 3.2 ns (Q falls, Q_N rises); PRE_B stays high.
+vdd vpwr 0 {vdd}
+vss vgnd 0 0
+vclk clk 0 pwl(0 0 1.2n 0 {1.2n + ramp} {vdd} 2.2n {vdd} {2.2n + ramp} 0 3.2n 0 {3.2n + ramp} {vdd} 4.2n {vdd} {4.2n + ramp} 0)
+vclr clr_b 0 pwl(0 0 0.2n 0 {0.2n + ramp} {vdd})
+vpre pre_b 0 {vdd}
+xdut clk pre_b clr_b vgnd vgnd vpwr vpwr q q_n udm_tffpc_1
+cload_q q 0 {load}
+cload_q_n q_n 0 {load}
+
+.tran 0.5p 5.4n
+
+* every measure starts at 1 ns, after the clear has settled
+* output Q
+.meas tran t_rise_q trig v(clk) val={vdd / 2} rise=1 td=1n targ v(q) val={vdd / 2} rise=1 td=1n
+.meas tran t_fall_q trig v(clk) val={vdd / 2} rise=2 td=1n targ v(q) val={vdd / 2} fall=1 td=1n
+.meas tran rise_q_ps param='t_rise_q * 1e12'
+.meas tran fall_q_ps param='t_fall_q * 1e12'
+.meas tran imbalance_q_pct param='abs(t_rise_q - t_fall_q) / (t_rise_q + t_fall_q) * 200'
+
+* output Q_N
+.meas tran t_fall_q_n trig v(clk) val={vdd / 2} rise=1 td=1n targ v(q_n) val={vdd / 2} fall=1 td=1n
+.meas tran t_rise_q_n trig v(clk) val={vdd / 2} rise=2 td=1n targ v(q_n) val={vdd / 2} rise=1 td=1n
+.meas tran rise_q_n_ps param='t_rise_q_n * 1e12'
+.meas tran fall_q_n_ps param='t_fall_q_n * 1e12'
+.meas tran imbalance_q_n_pct param='abs(t_rise_q_n - t_fall_q_n) / (t_rise_q_n + t_fall_q_n) * 200'
+
+.meas tran imbalance_pct param='max(imbalance_q_pct, imbalance_q_n_pct)'
+.end

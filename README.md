@@ -12,7 +12,7 @@ Each cell is described once, in C++17, and the project's geometry core turns the
 | `make check` | the same views, characterisation and block, then the unit tests under CTest, then the same sign-off run and reports |
 | `bash .ci/run` | on a fresh machine, installs what is missing, runs `make check` and prints the time of each stage against its budget |
 
-The targets `views`, `extract`, `characterise`, `block`, `signoff`, `report`, `test` and `clean` run single steps, and `make doc` writes doc/cells.rst from a fresh sign-off run. The cells to build are set by `CELLS` in the Makefile and the corners by `CORNERS`. Characterisation runs one ngspice job per cell and corner, as many at once as there are cores, and prints the transient count and time of each job.
+The targets `views`, `extract`, `characterise`, `block`, `signoff`, `report`, `test` and `clean` run single steps, and `make doc` writes doc/cells.rst from a fresh sign-off run. The cells to build are set by `CELLS` in the Makefile, the cells to characterise by `CHARACTERISED` (the characteriser writes combinational cells only, so udm_tffpc_1 is drawn and signed off but has no Liberty yet) and the corners by `CORNERS`. Characterisation runs one ngspice job per cell and corner, as many at once as there are cores, and prints the transient count and time of each job.
 
 The LEF in lef/, the Liberty in lib/ and the Verilog models in cells/ are committed, and the sign-off run requires each to equal the one just built. After a change that moves them, `make update` copies the built files over the committed ones.
 
@@ -55,7 +55,7 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | folder | contents |
 |---|---|
 | geometry/ | the C++17 geometry core |
-| cells/ | one folder per function (cells/inv/ holds udm_inv_1 and udm_inv_4), with each cell's description, schematic and generated Verilog model; cells/library.toml gives each cell's function and drive for characterisation |
+| cells/ | one folder per function (cells/inv/ holds udm_inv_1 and udm_inv_4, cells/tffpc/ the toggle flip-flop udm_tffpc_1 with its island builder and written Verilog model), with each cell's description, schematic and generated Verilog model; cells/library.toml gives each cell's function and drive for characterisation |
 | lef/, lib/ | the committed LEF abstracts and the Liberty of each corner (udmon_tt.lib, udmon_ss.lib) |
 | tools/ | udmgen, the characteriser in tools/characterise, the area check and cells page in tools/report, and the block's schematic writer and ring-frequency prediction in tools/block |
 | block/ | the monitor's netlist and its generator, the flow configuration, the power grid and its check |

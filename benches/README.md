@@ -7,6 +7,8 @@ Each cell has two benches, plain ngspice decks that `signoff run` simulates at t
 | balance_CELL | rise_P_ps, fall_P_ps and imbalance_P_pct for each input P, and imbalance_pct, the worst input |
 | compare_CELL | the same for the cell and, as kit_*, for its nearest kit cell, with mean_P_ps and energy_P_fj for each input, the worst mean_ps and energy_fj of each cell, delay_ratio and energy_ratio |
 
+udm_tffpc_1 is clocked instead: CLK carries the ramp, Q and Q_N each carry 10 fF, and the cell is cleared first and then clocked twice, so each output rises and falls once. Its benches print rise_q_ps, fall_q_ps, imbalance_q_pct and the same for q_n, and the compare bench measures sky130_fd_sc_hd__dfbbp_1 with D on Q_N beside it. A flip-flop's energy per output transition is the supply energy over two CLK cycles, in which Q rises and falls once, plus the CLK driver's charge on both rising edges, halved. tffpc_async asserts PRE_B, CLR_B and both together with CLK held low and then held high, and prints each output's level during and after every assertion (q_preset_clk_high_v and the like), which the tffpc_* rows bound.
+
 A multi-input cell switches one input at a time while the others are high, each in its own window that starts after the output has settled. In a compare bench the two cells have separate supplies and input sources, so that each cell's supply charge and input charge are integrated apart. The kit cell is instantiated by name, and signoff supplies it extracted from the kit's own layout.
 
 The monitor bench runs on the routed block udm_monitor, extracted like a cell, with 50 fF on mon_out. en rises at 0.2 ns and sel[0] at 8 ns, in one window of 20 ns. It prints each ring's frequency on the net of its last stage (inv_ring_mhz, nand2_ring_mhz), each source's frequency on mon_out while it is selected (mon_out_inv_mhz, measured from 1 ns, and mon_out_nand2_mhz, from 9 ns), their ratios to the rings' own (follow_inv_ratio, follow_nand2_ratio), slowest_source_mhz and fastest_source_mhz, and tie_hi_min_v, the lowest level of the NAND2 ring's tie while the rings run. A ring's frequency rests on two periods of the inverter ring and one of the NAND2 ring, because at ss the NAND2 ring's period is 6.4 ns.
