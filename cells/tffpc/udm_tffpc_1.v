@@ -1,4 +1,4 @@
-// behavioural model of udm_tffpc_1, written by hand; the specify delays come with its Liberty tables
+// behavioural model of udm_tffpc_1, not generated; the specify delays come with its Liberty tables
 `ifndef UDM_TFFPC_1_V
 `define UDM_TFFPC_1_V
 
