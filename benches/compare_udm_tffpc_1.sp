@@ -57,13 +57,9 @@ cload_q_n_kit q_n_kit 0 {load}
 .meas tran kit_mean_ps param='max(kit_mean_q_ps, kit_mean_q_n_ps)'
 .meas tran delay_ratio param='mean_ps / kit_mean_ps'
 
-* energy per output transition: one full output cycle is two CLK cycles, from 1.1 ns to 5.1 ns. The window
-* opens 0.1 ns before the first rising CLK edge and closes 0.9 ns after the second falling edge, where a
-* third rising edge would come 0.1 ns later; at both ends each cell has settled in the same state (CLK low,
-* Q low, the master loaded from Q_N), so the window holds both rising and both falling CLK edges, on both
-* of which a flip-flop draws supply, and Q rising once and falling once.
-* The CLK driver spends energy only while it charges CLK, so its charge is taken on the two rising edges,
-* each from 0.1 ns before the edge to 0.1 ns before the next falling edge. The sum is halved.
+* energy per output transition over one output cycle, two CLK cycles from 1.1 ns to 5.1 ns, which hold
+* both rising and both falling CLK edges and end in the state they start in; the CLK driver's charge is
+* taken on the rising edges only, and the sum is halved
 .meas tran q_supply_own integ i(vdd_own) from=1.1n to=5.1n
 .meas tran q_supply_kit integ i(vdd_kit) from=1.1n to=5.1n
 .meas tran q_clk_1_own integ i(vclk_own) from=1.1n to=2.1n

@@ -2,17 +2,8 @@ udm_tffpc_1 preset and clear at both levels of CLK, alone and together, and the 
 .param ramp = {80p / 0.6}
 .param load = 10f
 
-* a preset or clear that works only while one latch is transparent is a fault,
-* so each is asserted with CLK held low (master transparent) and again with CLK held high (slave transparent),
-* and each figure is an output level in volts, sampled 0.2 ns before the next input moves or the run ends.
-* Every assertion moves the outputs: preset from Q low, clear from Q high, both from Q low.
-* With both asserted, preset dominates (Q high, Q_N low). Releasing both at once is a race between PRE_B
-* and the inverted CLR_B, so CLR_B is released first and PRE_B 1 ns later.
-*
-*   0 ns  CLR_B low from the start (the operating point is the cleared state), released at 1 ns
-*   CLK low:  PRE_B low 2-4 ns; CLR_B low 6-8 ns; both low from 10 ns, CLR_B released at 12 ns, PRE_B at 13 ns
-*   15 ns CLK rises, and Q toggles from high to low
-*   CLK high: PRE_B low 17-19 ns; CLR_B low 21-23 ns; both low from 25 ns, CLR_B released at 27 ns, PRE_B at 28 ns
+* each figure is an output level, sampled 0.2 ns before the next input moves or the run ends;
+* releasing both at once is a race between PRE_B and the inverted CLR_B, so CLR_B goes first
 vdd vpwr 0 {vdd}
 vss vgnd 0 0
 vclk clk 0 pwl(0 0 15n 0 {15n + ramp} {vdd})

@@ -3,12 +3,13 @@
 * CLK: a full swing in 133.333 ps is the 80 ps 20-80 % ramp; rising edges at 1, 3 and 5 ns
 * CLR_B: low until 200 ps, so every form starts cleared; PRE_B stays high
 
-* master-slave form, the topology of cells/tffpc/udm_tffpc_1.spice with one n and one p width per group:
-* c clock inverter, r pre and clr inverters, m master gate and keeper, a master AOI21,
-* s slave gate and keeper, o slave OAI21, q Q inverter, n Q_N inverter
+* master-slave form: the devices and nets of cells/tffpc/udm_tffpc_1.spice, which tests/tffpc_study
+* holds this copy to, with one n and one p width per group: c clock inverter, r pre and clr inverters,
+* m master gate and keeper, a master AOI21, s slave gate and keeper, o slave OAI21, q Q inverter,
+* n Q_N inverter and its inner copy; the defaults are the drawn cell's
 .subckt tffpc_ms CLK PRE_B CLR_B VGND VNB VPB VPWR Q Q_N
-+ wnc=0.65 wpc=1 wnr=0.42 wpr=0.42 wnm=0.65 wpm=0.65 wna=0.65 wpa=0.65
-+ wns=0.65 wps=0.65 wno=0.65 wpo=0.65 wnq=0.65 wpq=0.5 wnn=0.42 wpn=1
++ wnc=0.65 wpc=0.65 wnr=0.42 wpr=0.42 wnm=0.65 wpm=0.65 wna=0.65 wpa=0.65
++ wns=0.65 wps=0.65 wno=0.65 wpo=0.65 wnq=0.65 wpq=0.42 wnn=0.55 wpn=1
 * local inverted clock, preset and clear
 XMN0 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w={wnc} l=0.15
 XMP0 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpc} l=0.15
@@ -16,9 +17,9 @@ XMN1 pre PRE_B VGND VNB sky130_fd_pr__nfet_01v8 w={wnr} l=0.15
 XMP1 pre PRE_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpr} l=0.15
 XMN2 clr CLR_B VGND VNB sky130_fd_pr__nfet_01v8 w={wnr} l=0.15
 XMP2 clr CLR_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpr} l=0.15
-* master: transmission gate from Q_N, open while CLK is low
-XMN3 Q_N clkn m VNB sky130_fd_pr__nfet_01v8 w={wnm} l=0.15
-XMP3 Q_N CLK m VPB sky130_fd_pr__pfet_01v8_hvt w={wpm} l=0.15
+* master: transmission gate from the inner copy of Q_N, open while CLK is low
+XMN3 qn clkn m VNB sky130_fd_pr__nfet_01v8 w={wnm} l=0.15
+XMP3 qn CLK m VPB sky130_fd_pr__pfet_01v8_hvt w={wpm} l=0.15
 * master forward gate mf = !(pre | CLR_B & m), pre split over the two p branches
 XMN4 mf pre VGND VNB sky130_fd_pr__nfet_01v8 w={wna} l=0.15
 XMN5 mf CLR_B ma VNB sky130_fd_pr__nfet_01v8 w={wna} l=0.15
@@ -53,6 +54,8 @@ XMN16 Q s VGND VNB sky130_fd_pr__nfet_01v8 w={wnq} l=0.15
 XMP16 Q s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpq} l=0.15
 XMN17 Q_N sf VGND VNB sky130_fd_pr__nfet_01v8 w={wnn} l=0.15
 XMP17 Q_N sf VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpn} l=0.15
+XMN18 qn sf VGND VNB sky130_fd_pr__nfet_01v8 w={wnn} l=0.15
+XMP18 qn sf VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpn} l=0.15
 .ends
 
 * NAND-only form: the classic positive edge-triggered D flip-flop of six kit nand3_1, D taken from Q_N
@@ -83,8 +86,8 @@ vclr clr_b 0 pwl(0 0 200p 0 333.333p {vdd})
 .ends
 
 .subckt bench_ms clk q qn vp
-+ wnc=0.65 wpc=1 wnr=0.42 wpr=0.42 wnm=0.65 wpm=0.65 wna=0.65 wpa=0.65
-+ wns=0.65 wps=0.65 wno=0.65 wpo=0.65 wnq=0.65 wpq=0.5 wnn=0.42 wpn=1
++ wnc=0.65 wpc=0.65 wnr=0.42 wpr=0.42 wnm=0.65 wpm=0.65 wna=0.65 wpa=0.65
++ wns=0.65 wps=0.65 wno=0.65 wpo=0.65 wnq=0.65 wpq=0.42 wnn=0.55 wpn=1
 xs clk clr_b vp bench_stimulus
 xcell clk vp clr_b 0 0 vp vp q qn tffpc_ms wnc={wnc} wpc={wpc} wnr={wnr} wpr={wpr}
 + wnm={wnm} wpm={wpm} wna={wna} wpa={wpa} wns={wns} wps={wps} wno={wno} wpo={wpo}

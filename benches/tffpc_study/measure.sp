@@ -1,6 +1,7 @@
 * measures of tffpc_tt.sp and tffpc_ss.sp: the corner deck sets corner and tstep, candidates.sp sets
 * forms (benches without sizes to read back) and sized (master-slave benches)
-* every line that study.py reads starts with figure, energy, levels or sizes, then the corner and the bench
+* every line that study.py reads starts with benches, figure, energy, glitch, levels or sizes, then the
+* corner and, but for benches, the bench; a failed measure leaves its value out of the line
 .control
 tran $tstep 6n
 
@@ -74,7 +75,8 @@ foreach c $forms $sized
   echo levels $corner $c Q $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 Q_N $&m1 $&m2 $&m3 $&m4 $&m5 $&m6
 end
 
-* sizes read back from the simulated devices, n and p width of each group in um
+* sizes read back from the simulated devices, n and p width of each group in um, from one device of each
+* group; the device names are the schematic's, which tffpc_ms keeps
 echo
 foreach c $sized
   set d = m.x{$c}.xcell

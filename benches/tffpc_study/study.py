@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Run the udm_tffpc_1 schematic study at tt and ss and judge every bench.
-
-Both corner decks, and every file that they include from the work tree, are
-copied once into a scratch folder before the first run, so that both corners
-simulate the same schematic even while someone edits it. Each deck runs all
-benches of candidates.sp in one ngspice process on one thread.
-
-A bench meets the specification when both outputs are within 10 % imbalance
-at both corners. A sizing candidate is fast enough when the mean delay of its
-slower output is at most the dfbbp_1 bench's at both corners. The best-centred
-candidate is the fast-enough one with the least worst imbalance, to 0.1 %;
-ties go to the lower delay. A missing or garbled figure stops the study.
-"""
 import argparse
 import math
 import os
@@ -294,7 +281,7 @@ def study(candidates=None):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="run the udm_tffpc_1 schematic study at tt and ss and judge every bench")
     parser.add_argument("--candidates", help="run the decks on this file instead of candidates.sp")
     parser.add_argument("--record", help="also write the output to this file, after the command that made it")
     arguments = parser.parse_args(argv)

@@ -9,6 +9,7 @@ namespace {
 using namespace row;
 
 constexpr Coord end_span = diff_cut_side + cut + cut_gate;
+constexpr Coord island_gap = 270;  // diff to diff
 constexpr Coord n_signal_cut_y0 = 335;  // keeps a signal strip 170 clear of the VGND rail
 constexpr Coord p_rail_cut_y0 = 1575;   // keeps a VPWR strip 170 clear of the gate contacts
 
@@ -58,22 +59,52 @@ PlacedIsland island(Cell& cell, const Island& spec)
         return row == 'n' ? spec.columns[i].n : spec.columns[i].p;
     };
 
-    // extent of each row, checked against its gates
-    auto extent = [&](char row) {
-        Extent e;
+    // the diffusions of each row: runs of regions that have one, each with a contact at both ends and a
+    // gate over every column inside it; a column whose poly stops at its pad may stand over the other row
+    const Coord mid_reach = cut / 2 + diff_cut_side;
+    auto segments = [&](char row) {
+        std::vector<Extent> runs;
+        // a column with no device in this row ends the row's diffusion there when contacts stand on
+        // both sides of it, and lets it pass under where the diffusion goes on uncontacted
+        auto splits = [&](std::size_t i) {
+            return i > 0 && gate_of(i - 1, row).empty() && contacted(net_of(i - 1, row)) && contacted(net_of(i, row));
+        };
         for (std::size_t i = 0; i < count; ++i) {
             if (net_of(i, row).empty())
                 continue;
-            if (!e.present)
-                e.first = i;
-            e.last = i;
-            e.present = true;
+            if (runs.empty() || runs.back().last + 1 != i || splits(i)) {
+                runs.push_back({});
+                runs.back().first = i;
+                runs.back().present = true;
+            }
+            runs.back().last = i;
         }
-        if (!e.present)
-            return e;
-        // a column whose poly stops at its pad may stand over the other row's diffusion
+        for (Extent& e : runs) {
+            if (!contacted(net_of(e.first, row)) || !contacted(net_of(e.last, row)))
+                throw DescriptionError(cell.name() + ": an end of a " + std::string(1, row) +
+                                       " diffusion of the island at x " + std::to_string(spec.x0) + " has no contact");
+            // a wide end region inside the island takes its contact in the middle, clear of both gate contacts
+            if (e.first == 0)
+                e.x0 = rx0[0];
+            else if (centred(e.first))
+                e.x0 = (rx0[e.first] + rx1[e.first]) / 2 - mid_reach;
+            else
+                e.x0 = out.gate_x[e.first] - end_span;
+            if (e.last == count - 1)
+                e.x1 = rx1[count - 1];
+            else if (centred(e.last))
+                e.x1 = (rx0[e.last] + rx1[e.last]) / 2 + mid_reach;
+            else
+                e.x1 = out.gate_x[e.last - 1] + gate_length + end_span;
+        }
+        for (std::size_t k = 1; k < runs.size(); ++k)
+            if (runs[k].x0 - runs[k - 1].x1 < island_gap)
+                throw DescriptionError(cell.name() + ": two " + std::string(1, row) + " diffusions of the island at x " +
+                                       std::to_string(spec.x0) + " are closer than " + std::to_string(island_gap));
         for (std::size_t i = 0; i + 1 < count; ++i) {
-            const bool inside = i >= e.first && i < e.last;
+            bool inside = false;
+            for (const Extent& e : runs)
+                inside = inside || (i >= e.first && i < e.last);
             const std::string& other = gate_of(i, row == 'n' ? 'p' : 'n');
             const bool passes_under = inside && gate_of(i, row).empty() && !other.empty() &&
                                       !spec.columns[i].pad_net.empty();
@@ -81,35 +112,20 @@ PlacedIsland island(Cell& cell, const Island& spec)
                 throw DescriptionError(cell.name() + ": column " + std::to_string(i) + " of the island at x " +
                                        std::to_string(spec.x0) + " does not match its " + row + " diffusion");
         }
-        for (std::size_t i = e.first; i <= e.last; ++i)
-            if (net_of(i, row).empty())
-                throw DescriptionError(cell.name() + ": gap in the " + std::string(1, row) +
-                                       " diffusion of the island at x " + std::to_string(spec.x0));
-        if (!contacted(net_of(e.first, row)) || !contacted(net_of(e.last, row)))
-            throw DescriptionError(cell.name() + ": an end of the " + std::string(1, row) +
-                                   " diffusion of the island at x " + std::to_string(spec.x0) + " has no contact");
-        // a wide end region inside the island takes its contact in the middle, clear of both gate contacts
-        const Coord mid_reach = cut / 2 + diff_cut_side;
-        if (e.first == 0)
-            e.x0 = rx0[0];
-        else if (centred(e.first))
-            e.x0 = (rx0[e.first] + rx1[e.first]) / 2 - mid_reach;
-        else
-            e.x0 = out.gate_x[e.first] - end_span;
-        if (e.last == count - 1)
-            e.x1 = rx1[count - 1];
-        else if (centred(e.last))
-            e.x1 = (rx0[e.last] + rx1[e.last]) / 2 + mid_reach;
-        else
-            e.x1 = out.gate_x[e.last - 1] + gate_length + end_span;
-        return e;
+        return runs;
     };
-    const Extent n = extent('n');
-    const Extent p = extent('p');
-    if (n.present)
-        cell.rect("diff", n.x0, n_y0, n.x1, n_y1);
-    if (p.present)
-        cell.rect("diff", p.x0, p_y0, p.x1, p_y1);
+    const std::vector<Extent> n_runs = segments('n');
+    const std::vector<Extent> p_runs = segments('p');
+    for (const Extent& e : n_runs)
+        cell.rect("diff", e.x0, n_y0, e.x1, n_y1);
+    for (const Extent& e : p_runs)
+        cell.rect("diff", e.x0, p_y0, e.x1, p_y1);
+    auto run_of = [](const std::vector<Extent>& runs, std::size_t i) -> const Extent& {
+        for (const Extent& e : runs)
+            if (i >= e.first && i <= e.last)
+                return e;
+        return runs.front();
+    };
 
     // contacts and li1 strips
     out.contact_x.assign(count, 0);
@@ -125,7 +141,7 @@ PlacedIsland island(Cell& cell, const Island& spec)
     for (std::size_t i = 0; i < count; ++i) {
         const Region& r = spec.regions[i];
         if (contacted(r.n)) {
-            const Coord cx = cut_x0(i, n);
+            const Coord cx = cut_x0(i, run_of(n_runs, i));
             const Coord cy = r.n == "VGND" ? n_y0 + diff_cut_end : std::max(n_y0 + diff_cut_end, n_signal_cut_y0);
             if (cy + cut + diff_cut_end > n_y1)
                 throw DescriptionError(cell.name() + ": n region " + std::to_string(i) + " of the island at x " +
@@ -139,7 +155,7 @@ PlacedIsland island(Cell& cell, const Island& spec)
             out.contact_x[i] = cx + cut / 2;
         }
         if (contacted(r.p)) {
-            const Coord cx = cut_x0(i, p);
+            const Coord cx = cut_x0(i, run_of(p_runs, i));
             const bool rail = r.p == "VPWR";
             const Coord top = p_y1 - diff_cut_end;
             const Coord bottom = rail ? std::max(p_y0 + diff_cut_end, p_rail_cut_y0) : p_y0 + diff_cut_end;

@@ -73,28 +73,21 @@ Cell udm_tffpc_1()
     supplies(cell);
     cell.port("Q", Direction::output, Use::signal);
     cell.port("Q_N", Direction::output, Use::signal);
-    for (const char* net : {"clkn", "pre", "clr", "m", "mf", "s", "sf"})
+    for (const char* net : {"clkn", "pre", "clr", "m", "mf", "qn", "s", "sf"})
         cell.net(net);
     frame(cell);
 
     Coord x = 135;
     auto next = [&](const PlacedIsland& placed) { x = placed.x1 + island_space; };
 
-    // local inverted clock
-    Island k;
-    k.x0 = x;
-    k.n_width = 650;
-    k.p_width = 1000;
-    k.regions = {{"VGND", "VPWR", end}, {"clkn", "clkn", short_strap_end, true}};
-    k.columns = {{"CLK", "CLK", -pad_shift, "CLK"}};
-    const PlacedIsland clock = island(cell, k);
-    next(clock);
-
-    // master: transmission gate from Q_N and keeper, paired so that each column has one clock
+    // local inverted clock and the master: transmission gate from the inner copy of Q_N and keeper,
+    // paired so that each column has one clock; the inverter's VGND contact is the keeper's
     Island b;
     b.x0 = x;
-    b.regions = {{"VGND", "", end}, {"~", "Q_N", inner}, {"m", "m", through, true}, {"Q_N", "~", through}, {"", "VPWR", end}};
-    b.columns = {{"mf", "", 0, "mf"}, {"CLK", "CLK", 0, "CLK"}, {"clkn", "clkn", 0, "clkn"}, {"", "mf", 0, "mf"}};
+    b.regions = {{"clkn", "clkn", strap_end, true}, {"VGND", "VPWR", inner}, {"~", "qn", inner},
+                 {"m", "m", through, true},                 {"qn", "~", through},    {"", "VPWR", end}};
+    b.columns = {{"CLK", "CLK", 0, "CLK"},           {"mf", "", 0, "mf"},     {"CLK", "CLK", 0, "CLK"},
+                 {"clkn", "clkn", 0, "clkn"},        {"", "mf", 0, "mf"}};
     const PlacedIsland master = island(cell, b);
     next(master);
 
@@ -140,40 +133,41 @@ Cell udm_tffpc_1()
     const PlacedIsland q = island(cell, g);
     next(q);
 
-    // Q_N output
+    // Q_N output and the master's inner copy of it, both gates joined on one contact between them
     Island h;
     h.x0 = x;
-    h.n_width = 420;
+    h.n_width = 550;
     h.p_width = 1000;
-    h.regions = {{"VGND", "VPWR", end}, {"Q_N", "Q_N", short_strap_end, true}};
-    h.columns = {{"sf", "sf", -pad_shift, "sf"}};
+    h.regions = {{"qn", "qn", end, true}, {"VGND", "VPWR", inner}, {"Q_N", "Q_N", end, true}};
+    const Coord joint = gate_length / 2 + inner / 2;
+    h.columns = {{"sf", "sf", joint, "sf"}, {"sf", "sf", -joint, "sf"}};
     const PlacedIsland q_n = island(cell, h);
     if (q_n.x1 + island_space / 2 > cell.width())
         throw DescriptionError("udm_tffpc_1: the last diffusion ends at " + std::to_string(q_n.x1) +
                                ", too near the cell edge");
 
     // CLK on met1 above the gate contacts
-    const Coord clk_in = centre(clock.pads[0]);
+    const Coord clk_in = centre(master.pads[0]);
     const Coord clk_slave = centre(latch.pads[5]);
-    for (const Rect* pad : {&clock.pads[0], &master.pads[1], &latch.pads[5]})
+    for (const Rect* pad : {&master.pads[0], &master.pads[2], &latch.pads[5]})
         pad_to_met1(cell, *pad, t4, "CLK");
     met1(cell, {{clk_in, t4}, {clk_slave, t4}}, "CLK");
 
     // clkn on met2 above, from the inverter's strap
-    const Coord clkn_out = clock.contact_x[1];
+    const Coord clkn_out = master.contact_x[0];
     stack(cell, clkn_out, t2, "clkn");
     met2(cell, {{clkn_out, t2}, {clkn_out, u3}, {centre(latch.pads[6]), u3}}, "clkn");
-    pad_to_met2(cell, master.pads[2], u3, "clkn");
+    pad_to_met2(cell, master.pads[3], u3, "clkn");
     pad_to_met2(cell, latch.pads[6], u3, "clkn");
 
     // mf: keeper gates of the master on met1 below, to the forward gate's strap
     const Coord mf_out = latch.contact_x[0];
-    pad_to_met1(cell, master.pads[0], t2, "mf");
-    pad_to_met1(cell, master.pads[3], t2, "mf");
+    pad_to_met1(cell, master.pads[1], t2, "mf");
+    pad_to_met1(cell, master.pads[4], t2, "mf");
     mcon(cell, mf_out, t2, "mf");
     cell.rect("met1", mf_out - met1_pad_short / 2, t2 - met1_pad_long / 2, mf_out + met1_pad_short / 2,
               t2 + met1_pad_long / 2, "mf");
-    met1(cell, {{centre(master.pads[0]), t2}, {mf_out, t2}}, "mf");
+    met1(cell, {{centre(master.pads[1]), t2}, {mf_out, t2}}, "mf");
 
     // mf inside the latch island: along the li1 channel over the gate contacts as far as the
     // slave's strap, and on met1 over the p contacts to the slave's transmission gate
@@ -192,24 +186,24 @@ Cell udm_tffpc_1()
     }
 
     // m from the master's strap on met2 below, to the forward gate
-    const Coord m_node = master.contact_x[2];
+    const Coord m_node = master.contact_x[3];
     stack(cell, m_node, u1, "m");
     met2(cell, {{m_node, u1}, {centre(latch.pads[1]), u1}}, "m");
     pad_to_met2(cell, latch.pads[1], u1, "m");
 
-    // Q_N: the master's p contact and its n contact, through an li1 drop over the uncontacted p
-    // diffusion, joined on met1; then met2 over the p contacts to the output strap
+    // qn: the master's p contact and its n contact, through an li1 drop over the uncontacted p
+    // diffusion, joined on met1; then met2 over the p contacts to the inner inverter's strap
     {
-        const Rect& p = master.p_strips[1];
-        const Rect& n = master.n_strips[3];
-        li(cell, {{centre(n), n.y0 + cut / 2}, {centre(n), t5 + cut / 2}}, "Q_N");
-        mcon_pad(cell, centre(n), t5, "Q_N");
-        mcon_pad(cell, centre(p), t5, "Q_N");
-        met1(cell, {{centre(p), t5}, {centre(n), t5}}, "Q_N");
-        const Coord out = q_n.contact_x[1];
-        stack(cell, centre(p), u5, "Q_N");
-        stack(cell, out, u5, "Q_N");
-        met2(cell, {{centre(p), u5}, {out, u5}}, "Q_N");
+        const Rect& p = master.p_strips[2];
+        const Rect& n = master.n_strips[4];
+        li(cell, {{centre(n), n.y0 + cut / 2}, {centre(n), t5 + cut / 2}}, "qn");
+        mcon_pad(cell, centre(n), t5, "qn");
+        mcon_pad(cell, centre(p), t5, "qn");
+        met1(cell, {{centre(p), t5}, {centre(n), t5}}, "qn");
+        const Coord out = q_n.contact_x[0];
+        stack(cell, centre(p), u5, "qn");
+        stack(cell, out, u5, "qn");
+        met2(cell, {{centre(p), u5}, {out, u5}}, "qn");
     }
 
     // pre on met1 at the bottom, from the inverter's strap to both pre gates
@@ -260,11 +254,11 @@ Cell udm_tffpc_1()
     }
 
     auto pin_on = [&](const std::string& net, const Rect& li) { cell.pin(net, "li1", li.x0, li.y0, li.x1, li.y1); };
-    pin_on("CLK", clock.pads[0]);
+    pin_on("CLK", master.pads[0]);
     pin_on("PRE_B", controls.pads[0]);
     pin_on("CLR_B", controls.pads[1]);
     pin_on("Q", q.n_strips[1]);
-    pin_on("Q_N", q_n.n_strips[1]);
+    pin_on("Q_N", q_n.n_strips[2]);
     return cell;
 }
 

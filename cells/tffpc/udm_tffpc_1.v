@@ -40,12 +40,10 @@ module udm_tffpc_1 (
 `endif
 
     reg state;
-    reg [1:0] seen;   // PRE_B and CLR_B as this block last saw them; unchanged, the event was CLK rising
+    reg [1:0] seen;  // an event with PRE_B and CLR_B as last seen is a rising CLK
 
-    // Preset and clear are levels: they act at either level of CLK and hold the state while low, and
-    // a rising CLK edge toggles the state only while both are high. With both low, preset dominates
-    // (Q = 1, Q_N = 0, so still Q_N = !Q), a static state taken from ngspice on the schematic at tt
-    // and ss (benches/tffpc_async.sp); releasing PRE_B first leaves the clear in force (Q = 0).
+    // With PRE_B and CLR_B both low, preset dominates (Q = 1, Q_N = 0), the static state that ngspice
+    // gives on the cell at tt and ss. Releasing PRE_B first leaves the clear in force.
     always @(posedge CLK or negedge PRE_B or posedge PRE_B or negedge CLR_B or posedge CLR_B) begin
         if (!PRE_B)
             state <= 1'b1;
