@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 came with the flip-flop. Findings R22 to R27 come from a review of the first monitor block that was given only the requirements and the plan and worked each case with ngspice on the block's extraction at tt, ss and ff. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
+The findings of "Design review of the release-1 plan" are the failing cases found in "udmon architecture" before any cell was drawn, and the table below gives each with its severity, the fix in the design and the test or run that covers it in this project. Findings R15 to R21 came with the flip-flop. Findings R22 to R27 come from a review of the first monitor block that was given only the requirements and the plan and worked each case with ngspice on the block's extraction at tt, ss and ff. R34 was found while the flip-flop's benches were written. Sign-off means ``signoff run signoff/udmon.toml``. Where the test or run needs a part that is not built yet, the part is named by its row in signoff/pending (for example ``plan:check:tap_distance``).
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - minor
      - sel[0] rises at 8 ns, each source on mon_out is measured over one whole period, and each ring's frequency is also taken on its own net. The review proposed matching every mon_out edge to an edge of the selected ring instead, which was not adopted.
      - The follow rows at tt and ss, and the planted fault monitor_wrong_ring, which wires the inverter ring to address 1. The faults check of sign-off shows it caught by ``mon_out_follows_nand2`` (1.48 at tt and 1.56 at ss).
+   * - R34
+     - With the master's transmission gate fed from the Q_N pin, the master node, which still holds the level from before the last toggle, shares charge with Q_N each time CLK falls. On the extracted cell Q_N moves by 8.6 % of the supply at tt and 9.1 % at ss, against 0.5 % for sky130_fd_sc_hd__dfbbp_1 on the schematic study.
+     - minor
+     - The master takes its input from an inner copy of Q_N, a second inverter on sf beside the Q_N inverter, which shares its gate contact. The clock inverter moved into the master's island to make room for it.
+     - The row disturbance_udm_tffpc_1 (at most 5 % of the supply) on the balance_udm_tffpc_1 bench, met at 0.13 % at tt and 0.18 % at ss, and the planted fault tffpc_master_from_output, which feeds the master from the Q_N pin again and must fail that row.
