@@ -24,8 +24,7 @@ constexpr Coord t5 = 2210;
 constexpr Coord u1 = 510;
 constexpr Coord u3 = 1860;
 constexpr Coord u5 = 2210;
-constexpr Coord channel_y0 = 1495;  // li1 between the gate contacts and the p contacts
-constexpr Coord channel_y1 = 1665;
+constexpr Coord channel_y0 = 1495;  // bottom of the li1 channel between the gate contacts and the p contacts
 
 constexpr Coord via_pad_long = 320;
 constexpr Coord via_pad_short = 260;
