@@ -21,7 +21,7 @@ endef
 
 # prerequisites run in the order written, because check needs the tests before the sign-off
 .NOTPARALLEL:
-.PHONY: all udmgen views extract characterise block signoff report test check update doc clean
+.PHONY: all udmgen views extract characterise block signoff report test check update doc clean fault-cell
 
 all: report
 
@@ -66,6 +66,14 @@ update: characterise
 # write doc/cells.rst from a fresh sign-off run
 doc: signoff
 	python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --out doc/cells.rst
+
+# one cell again for a planted fault: a copy of the project can't reuse build/cmake, which names the
+# source tree by its absolute path, so it configures its own folder
+fault-cell:
+	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=OFF > /dev/null
+	cmake --build $(BUILD)/fault-cmake --target udmgen -j$(JOBS) > /dev/null
+	$(BUILD)/bin/udmgen --out $(BUILD) $(CELL)
+	signoff extract $(CONFIG) $(CELL)
 
 clean:
 	rm -rf $(BUILD)
