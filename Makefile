@@ -45,9 +45,10 @@ signoff: block
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # the spec check's own area figure is a bounding box, so the placement area from lvs is judged here;
-# doc/cells.rst must be the one that this run's benches give
+# doc/cells.rst must be the one that this run's benches give; ff is not a sign-off corner, so the
+# mon_out sources are judged at ff by the project's own run of the extracted block
 report: signoff
-	$(call timed,report,python3 tools/report/area_check.py --config $(CONFIG) --report $(BUILD)/signoff/udmon/report.json && python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --check doc/cells.rst)
+	$(call timed,report,python3 tools/report/area_check.py --config $(CONFIG) --report $(BUILD)/signoff/udmon/report.json && python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --check doc/cells.rst && python3 tools/block/ff_frequency.py --out $(BUILD)/block/ff_frequency.txt)
 
 test: block
 	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS))

@@ -3,6 +3,7 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 FLOW_HOME ?= /opt/orfs/flow
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 RUN := $(BUILD)/block
 RESULTS := $(RUN)/results/sky130hd/udm_monitor/base
@@ -20,7 +21,7 @@ $(RUN)/udm_monitor.spice: block/udm_monitor.v tools/block/schematic.py $(wildcar
 	python3 tools/block/schematic.py block/udm_monitor.v --cells 'cells/*/udm_*.spice' $(KIT_SPICE) --out $@
 
 # every run starts from an empty flow folder, so the routed block is always the netlist's
-$(RUN)/udm_monitor.gds: block/udm_monitor.v block/config.mk block/constraint.sdc block/*.tcl \
+$(RUN)/udm_monitor.gds: block/udm_monitor.v block/config.mk block/constraint.sdc block/*.tcl tools/block/pin_metal.py \
 		$(wildcard lef/udm_*.lef) lib/udmon_tt.lib $(wildcard $(BUILD)/gds/udm_*.gds)
 	rm -rf $(RUN)/logs $(RUN)/objects $(RUN)/reports $(RUN)/results
 	@mkdir -p $(RUN)
@@ -30,5 +31,6 @@ $(RUN)/udm_monitor.gds: block/udm_monitor.v block/config.mk block/constraint.sdc
 	cp $(RESULTS)/6_final.odb $(RUN)/udm_monitor.odb
 	cp $(RESULTS)/6_final.spef $(RUN)/udm_monitor.spef
 	cp $(RESULTS)/6_final.gds $@
+	$(PYTHON_EXE) tools/block/pin_metal.py $@
 	BLOCK_ODB=$(RUN)/udm_monitor.odb openroad -no_init -no_splash -exit block/area.tcl
 	grep -h '^Design area' $(RUN)/logs/sky130hd/udm_monitor/base/6_report.log | sed 's/^/block: /'

@@ -21,7 +21,7 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - Headers added by the power grid are absent from the schematic written from the structural netlist, so LVS of the block fails on every run.
      - serious
      - As for R1, the headers and the VDD_SW net are part of the structural netlist.
-     - LVS of the block cell udm_monitor in sign-off, whose schematic tools/block/schematic.py writes from block/udm_monitor.v, passes on the first block (243 devices and 5 ports). The headers and VDD_SW are not in the netlist yet (``plan:block:switched_domain``).
+     - LVS of the block cell udm_monitor in sign-off, whose schematic tools/block/schematic.py writes from block/udm_monitor.v, passes on the block with its two dividers (623 devices and 6 ports). The headers and VDD_SW are not in the netlist yet (``plan:block:switched_domain``).
    * - R3
      - No wire reaches the met2 KAPWR pin of udm_aobuf_1, because the router leaves supply nets alone and the grid reaches only rails, straps and switch pins. The buffers that carry SLEEP have no supply.
      - serious
@@ -56,12 +56,12 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - On the extracted block the monitor bench takes about 20 s of wall time per simulated ns. Watching divide-by-64 outputs at every address would take hours and exceed the 30-minute bench limit of signoff.
      - serious
      - The monitor bench watches inner nets in windows of at most 20 ns per corner, and the dividers divide by 32. The full divide chain and every address are simulated at gate level with Liberty delays, and a bench of two flip-flops runs at ring rate.
-     - The monitor bench runs one window of 20 ns per corner on the first block and took about 37 s at ss. The bench tff_pair clocks two udm_tffpc_1 of a ripple divider at the inverter ring's tt rate of 386 MHz for 44 ns, and each stage divides by exactly two at tt and ss (rows tff_pair_first_divides and tff_pair_second_divides), in about 26 s per corner. The divider stages in the block and the gate-level run are not built yet (``plan:bench:monitor``, ``plan:test:gate_level``).
+     - The monitor bench runs one window of 20 ns per corner on the block with its two dividers, and took 197 s at ss and 192 s at tt in ``signoff sim``. It judges the first two stages of each divider from one high time each (rows ``monitor_RING_div1`` and ``monitor_RING_div2``). At ss the second stage of the NAND2 ring falls 3.5 ring periods after en, past the window, so that row is judged at tt only. tests/block/test_gate_level.py simulates both dividers, rst_b and both addresses of sel[0] at gate level with SDF from OpenSTA on the tt and ss Liberty and the routed SPEF, and finds every mon_out period exactly 32 periods of the selected ring. The bench tff_pair clocks two udm_tffpc_1 of a ripple divider at 386 MHz for 44 ns, and each stage divides by exactly two at tt and ss, in about 26 s per corner. The other fourteen addresses wait for the selection (``plan:block:selection``).
    * - R10
      - A divide-by-2 source runs at 0.5 to 1.2 GHz, far above the 50 MHz pad limit, and an x1 NAND cannot drive the pad net.
      - serious
      - The divide-by-2 source is dropped. Every mon_out source is driven by udm_inv_4 and must stay under the pad limit at ff with the pad load on mon_out, which the project's own run checks until ff is a sign-off corner.
-     - The limit is the row ``mon_out_max_frequency_ff`` of signoff/udmon.limits.toml. udm_inv_4 drives mon_out in the first block, whose undivided rings reach mon_out at 386 and 254 MHz at tt, so the row stands on signoff/pending with those figures. The ff run that feeds it and prints every address's frequency, with a case at 51 MHz that must fail, is not built yet (``plan:test:ff_frequency``).
+     - The limit is the row ``mon_out_max_frequency_ff`` of signoff/udmon.limits.toml. Sign-off has no ff corner, so the row stands on signoff/pending, and tools/block/ff_frequency.py judges it in ``make check`` from its own ngspice run of the extracted block at ff, 1.95 V and -40 C. It found 14.78 MHz from the inverter ring and 10.24 MHz from the NAND2 ring, each ring over 32, and tests/block/test_ff_frequency.py requires a source at 51 MHz to fail and one at 49 MHz to pass. udm_inv_4 drives mon_out.
    * - R11
      - A balanced NOR2 needs about 2.3 times the kit's area and a balanced decoder more than 1.3 times. The imbalance of NAND4 moves by 26 to 30 % between tt and ss, so the target cannot hold at both corners.
      - serious
@@ -96,7 +96,7 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - With preset and clear in the feedback gates of the latches, each acts only while its latch holds. With CLK low a preset does not set Q, with CLK high a clear does not clear it, and with both low Q follows CLK.
      - serious
      - PRE_B and CLR_B act in the unclocked forward gates of both latches (mf = !(pre | m & CLR_B) in the master and sf = !(PRE_B & (s | clr)) in the slave), so each works at either level of CLK. Preset dominates when both are low, and that state is static.
-     - benches/tffpc_async.sp asserts preset, clear and both together with CLK held low and held high, on the extracted cell at tt and ss, and the tffpc_* rows bound every output level during and after each assertion. Sign-off's logic check of udm_tffpc_1 passes against its Verilog model, and the planted fault tffpc_preset_clear_swapped must fail it.
+     - benches/tffpc_async.sp asserts preset, clear and both together with CLK held low and held high, on the extracted cell at tt and ss, and the tffpc_* rows bound every output level during and after each assertion. Sign-off's logic check of udm_tffpc_1 passes against its Verilog model, and the planted fault tffpc_preset_clear_swapped must fail it. In the block, the monitor bench starts with rst_b low and every divider clock resting high, and the row ``mon_out_cleared`` holds at tt and ss. The gate-level run asserts rst_b while the rings run and sees every stage of both dividers cleared with its clock high and with it low, on the Verilog model.
    * - R18
      - If a stopped clock of the wake interlock rests low, the second flip-flop toggles one clock-to-Q after the first on the same div1 edge, so ready can rise before VDD_SW is up.
      - serious
@@ -128,25 +128,25 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - en must stay low for at least one period of the slowest ring at ss (6.4 ns, the NAND2 ring) before it rises again, as doc/monitor.rst states. The limit is to be revised as slower rings are added.
      - tests/block/test_start_up.py at ss: a 600 ps low pulse is kept as a listed miss (both rings at three times their frequency), and 6.4 ns low must restart both rings with one edge, which passes. The switched ring's enable is not built yet (``plan:ring:switched_inv``).
    * - R24
-     - The block holds the kit's tie cell sky130_fd_sc_hd__conb_1 for the NAND2 ring's spare inputs, which departs from a netlist of udmon cells and from fill and tap cells that hold no devices, because conb_1 holds two poly resistors. Electrically it holds: tie_hi stayed within 0.1 mV of VPWR at tt, ss and ff with the 30 inputs beside it switching.
+     - The block holds the kit's tie cell sky130_fd_sc_hd__conb_1 for the NAND2 ring's spare inputs and the dividers' PRE_B, which departs from a netlist of udmon cells and from fill and tap cells that hold no devices, because conb_1 holds two poly resistors. Electrically it holds: tie_hi stayed within 0.1 mV of VPWR at tt, ss and ff with the 30 inputs beside it switching.
      - minor
      - The block keeps conb_1, and its schematic takes the kit's subcircuit. Tying the spare inputs to en was rejected, because every stage would then switch at once when en rises (reasoned, not simulated).
-     - LVS of the block cell in sign-off (243 devices, both resistors among them) and the monitor bench's tie_hi_min_v at tt and ss. A udmon tie cell is not in the plan.
+     - LVS of the block cell in sign-off (623 devices, both resistors among them) and the monitor bench's tie_hi_min_v at tt and ss, 1.7996 V at tt and 1.5995 V at ss with the ten PRE_B pins of the dividers on the tie as well. A udmon tie cell is not in the plan.
    * - R25
      - Without dividers the 50 MHz limit of R10 fails: at ff mon_out carries 520.6 MHz from the inverter ring and 348.6 MHz from the NAND2 ring. Divided by 32 they would be 16.3 and 10.9 MHz.
      - minor
-     - The row ``mon_out_max_frequency_ff`` stands on signoff/pending with the figures measured so far until the dividers exist.
-     - The review's own run at ff. The project's ff run is not written yet (``plan:test:ff_frequency``, ``plan:block:dividers``).
+     - Each ring drives a ripple divider of five udm_tffpc_1, and mon_out carries the divided rings.
+     - tools/block/ff_frequency.py on the extracted block at ff: the inverter ring runs at 472.98 MHz and the NAND2 ring at 327.70 MHz, so the sources run at 14.78 and 10.24 MHz. The rings are slower than in the review's run, because the first divider stage's CLK pin loads each ring's last stage.
    * - R26
      - A change of sel[0] while the rings run cuts the current pulse on mon_out short. At tt, sel falling gave a low pulse of 233 ps that reached only 0.236 V, against a half period of 1295 ps. mon_out never stuck.
      - minor
-     - mon_out carries the new source from its second edge after sel settles, as doc/monitor.rst states. The monitor bench measures mon_out from 1 ns after sel[0] rises.
-     - The rows ``mon_out_follows_inv`` and ``mon_out_follows_nand2`` at tt and ss, which measure one whole period on mon_out before and after the step.
+     - mon_out carries the new source from its next edge after sel settles, as doc/monitor.rst states. With the dividers in place a source's half period is 16 ring periods, and the first pulse after the step can still be cut short.
+     - The gate-level run steps sel[0] and measures whole mon_out periods of each source after the step. The monitor bench steps sel[0] while both dividers are still cleared and requires mon_out to stay high through the step (row ``mon_out_cleared``).
    * - R27
      - At ss one 20 ns window cannot show two whole periods of both rings on mon_out around a step of sel. With sel high for 9 ns the review saw one NAND2 period (14.36 to 20.78 ns).
      - minor
-     - sel[0] rises at 8 ns, each source on mon_out is measured over one whole period, and each ring's frequency is also taken on its own net. The review proposed matching every mon_out edge to an edge of the selected ring instead, which was not adopted.
-     - The follow rows at tt and ss, and the planted fault monitor_wrong_ring, which wires the inverter ring to address 1. The faults check of sign-off shows it caught by ``mon_out_follows_nand2`` (1.48 at tt and 1.56 at ss).
+     - With the dividers no source reaches mon_out within a 20 ns window, so the monitor bench takes each ring's frequency on its own net and the division on the first two stages, and the gate-level run follows every source onto mon_out.
+     - The planted fault monitor_wrong_ring wires the inverter ring's divider to address 1. The faults check of sign-off shows it caught by tests/block/test_gate_level.py, which finds a mon_out period of 21.9 NAND2 ring periods at tt and 20.8 at ss with address 1, not 32.
    * - R34
      - With the master's transmission gate fed from the Q_N pin, the master node, which still holds the level from before the last toggle, shares charge with Q_N each time CLK falls. On the extracted cell Q_N moves by 8.6 % of the supply at tt and 9.1 % at ss, against 0.5 % for sky130_fd_sc_hd__dfbbp_1 on the schematic study.
      - minor

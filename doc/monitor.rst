@@ -1,7 +1,7 @@
 Monitor block
 =============
 
-udm_monitor is the first version of the process-monitor block. It holds two ring oscillators of 31 stages, one of udm_inv_1 and one of udm_nand2_1, each started by en through a udm_nand2_1, and selects one of them onto mon_out. mon_out is driven by a udm_inv_4 for the 50 fF of the pad net. The rings run undivided, because the udm_tffpc_1 dividers of the plan are not built yet, so mon_out carries hundreds of MHz and the 50 MHz limit at ff is not met (``udmon:spec:mon_out_max_frequency_ff`` on signoff/pending).
+udm_monitor is the first version of the process-monitor block. It holds two ring oscillators of 31 stages, one of udm_inv_1 and one of udm_nand2_1, each started by en through a udm_nand2_1. Each ring clocks a ripple divider of five udm_tffpc_1, and the selection puts one divided ring onto mon_out, so every source runs at its ring's frequency over 32. mon_out is driven by a udm_inv_4 for the 50 fF of the pad net.
 
 Ports
 -----
@@ -18,31 +18,38 @@ Ports
      - 1 lets both rings run, 0 stops them; low while the supply ramps
    * - sel[0]
      - input
-     - 0 selects the inverter ring, 1 the NAND2 ring
+     - 0 selects the inverter ring's divider, 1 the NAND2 ring's
+   * - rst_b
+     - input
+     - 0 clears every divider stage, at either level of its clock
    * - mon_out
      - output
-     - the selected ring, inverted, driven by udm_inv_4
+     - the selected divider's last stage, inverted, driven by udm_inv_4
    * - VPWR, VGND
      - supply
      - supply and ground, on the met5 straps of the grid
 
-The addresses follow the plan's source table (0 the inverter ring, 1 the NAND2 ring). sel[3:1], rst_b, sleep and skew_in come with the parts that use them.
+The addresses follow the plan's source table (0 the inverter ring, 1 the NAND2 ring, each divided by 32). sel[3:1], sleep and skew_in come with the parts that use them.
 
 Operation
 ---------
 
 en must be low while the supply ramps. A ring whose enable is high during the ramp starts with several edges at once and keeps them: in tests/block/test_start_up.py, with the supply ramped in 1 ns at ss, both rings ran at three times their frequency (780 and 468 MHz) to the end of the run. For the same reason a ring is stopped by holding en low for at least one period of the slowest ring at ss (6.4 ns, the NAND2 ring), so that every stage settles before en rises again. A low pulse of 600 ps on en left both rings at three times their frequency, while a low time of 6.4 ns restarted them with one edge.
 
-After sel[0] changes, mon_out carries the newly selected ring from the second edge of that ring on. The first pulse can be cut short, because the selection switches part-way through a half period of either ring.
+rst_b low clears every divider stage, so Q of each last stage is low and mon_out is high. After rst_b rises, each divider counts the rising edges of its ring's last stage, and its first edge on mon_out comes 16 ring periods later (about 41 ns at tt for the inverter ring). rst_b must rise at least the recovery time of udm_tffpc_1's CLR_B before a rising ring edge, or that edge may be missed. The tester releases rst_b while en is still low to avoid this.
+
+After sel[0] changes, mon_out carries the newly selected divider from its next edge on. The first pulse can be cut short, because the selection switches part-way through a half period of either source.
 
 Circuit
 -------
 
 Each ring is a udm_nand2_1 whose input A is en and whose input B closes the loop, followed by 30 inverting stages. While en is low, the gate's output is high and the ring settles as an open chain with its last stage high. When en rises, one edge starts round the ring. The NAND2 ring's stages take the ring on input A, and input B is tied high, the non-controlling value, by the kit's tie cell sky130_fd_sc_hd__conb_1, because the library has no tie cell of its own.
 
-The selection is a two-input multiplexer of three udm_nand2_1 and a udm_inv_1 for the inverted select. Both sources pass the same three stages to mon_out, the last of them udm_inv_4. Each ring is tapped at its last stage, whose net also feeds the ring's gate.
+Each ring is tapped at its last stage, whose net also feeds the ring's gate and clocks the first stage of its divider. Every later stage is clocked by Q_N of the stage before, so it toggles when that stage's Q falls and the chain counts up. PRE_B of every stage is tied high by the tie cell, and CLR_B is rst_b. Q of the fifth stage is the divided source. Only the fifth stage's Q and each stage's Q_N carry a load.
 
-The netlist block/udm_monitor.v is written by block/netlist.py and committed, and sign-off requires it to equal a fresh one. tools/block/schematic.py writes the block's SPICE schematic from it, with the port order of each cell's own schematic and the kit's SPICE, and sign-off compares the routed layout with that schematic. The planted fault tests/faults/monitor_wrong_ring.patch wires the inverter ring to address 1 in both files, and the faults check of sign-off rebuilds the block from it and requires the row ``mon_out_follows_nand2`` to fail.
+The selection is a two-input multiplexer of three udm_nand2_1 and a udm_inv_1 for the inverted select. Both sources pass the same three stages to mon_out, the last of them udm_inv_4.
+
+The netlist block/udm_monitor.v is written by block/netlist.py and committed, and sign-off requires it to equal a fresh one. tools/block/schematic.py writes the block's SPICE schematic from it, with the port order of each cell's own schematic and the kit's SPICE, and sign-off compares the routed layout with that schematic. The planted fault tests/faults/monitor_wrong_ring.patch wires the inverter ring's divider to address 1 in both files, and the faults check of sign-off requires the gate-level test to fail on it.
 
 Flow
 ----
@@ -58,26 +65,36 @@ runs the flow in build/block and leaves udm_monitor.odb, udm_monitor.gds, udm_mo
 Results
 -------
 
-The figures below are from ``bash .ci/run`` on a clean clone of commit 9dd31b0 with an empty HOME on 2 cores (taskset -c 0,1). The frequencies are those of the sign-off run's monitor bench on the routed block as ``signoff extract`` writes it, and the Liberty figures those of tools/block/ring_frequency.py on the same run's tt and ss Liberty and the flow's SPEF. The Liberty figure is the sum over the stages of the rise and fall delays at each stage's load (the input capacitance of the stages it drives and its routed wire), with each input slew taken from the stage before.
+The figures below are from ``make check`` on 8 cores in the work tree of the commit that added the dividers. The tt and ss frequencies are those of the sign-off run's monitor bench on the routed block as ``signoff extract`` writes it, and the ff frequencies those of tools/block/ff_frequency.py on the same extraction. The Liberty figures are those of tools/block/ring_frequency.py on the same run's tt and ss Liberty and the flow's SPEF, the sum over the stages of the rise and fall delays at each stage's load (the input capacitance of the pins it drives and its routed wire), with each input slew taken from the stage before. Each source on mon_out runs at its ring's frequency over 32.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
-   * - Source
+   * - Ring
+     - ff (MHz)
      - tt (MHz)
      - Liberty, tt
      - ss (MHz)
      - Liberty, ss
+     - Source at ff (MHz)
    * - inverter ring
-     - 386.0
-     - 415.2
-     - 248.7
-     - 274.6
+     - 472.98
+     - 350.82
+     - 382.32
+     - 225.75
+     - 252.61
+     - 14.78
    * - NAND2 ring
-     - 253.6
-     - 282.6
-     - 155.7
-     - 176.5
+     - 327.70
+     - 238.62
+     - 265.84
+     - 146.93
+     - 165.99
+     - 10.24
 
-The rings run 7 to 12 % slower than the Liberty sum. On mon_out each source's frequency is within 0.2 % of its ring's own. The die is 31.20 um by 31.20 um (973.4 um2) and the core 26.68 um by 24.48 um (653.1 um2), with the cells taking 265 um2, 41 % of the core. In the same run the block flow took 64 s, and the monitor bench 54 s at ss and 52 s at tt, the two corners running side by side.
+The rings run 8 to 12 % slower than the Liberty sum. The first divider stage's CLK pin (7.2 fF at tt) loads each ring's last stage, so the inverter ring runs 9 % slower at tt than on the block without dividers (385.97 MHz). The slowest source at ss is the NAND2 ring's at 4.59 MHz, and the fastest at ff the inverter ring's at 14.78 MHz, against the limits of at least 1 MHz at ss and at most 50 MHz at ff.
+
+At gate level, with SDF that OpenSTA writes from the same Liberty and SPEF, tests/block/test_gate_level.py finds every mon_out period exactly 32 periods of the selected ring at tt and ss. Its rings run at 386.61 and 264.62 MHz at tt and 255.53 and 165.70 MHz at ss, within 1.2 % of the Liberty sum.
+
+The die is 47.82 um by 47.82 um (2,286 um2) and the core 43.24 um by 40.80 um (1,764 um2), with the cells taking 672 um2 and the taps 31 um2, 40 % of the core. In ``signoff sim`` the monitor bench took 197 s at ss and 192 s at tt, the two corners running side by side.

@@ -41,7 +41,7 @@ Limits
    * - Flip-flop output disturbance while CLK falls, outputs settled, at tt and ss
      - at most 5 % of the supply
      - disturbance_udm_tffpc_1, from bench balance_udm_tffpc_1
-   * - Frequency of a ripple divider stage over its clock's, clocked at the inverter ring's tt rate (386 MHz) at tt and ss
+   * - Frequency of a ripple divider stage over its clock's, clocked at 386 MHz, above the inverter ring's rate at tt, at tt and ss
      - 0.49 to 0.51
      - tff_pair_first_divides and tff_pair_second_divides, from bench tff_pair
    * - Header switch drop at the switched ring's peak current, tt
@@ -59,9 +59,15 @@ Limits
    * - Every mon_out source with 50 fF on mon_out, ff (1.95 V, -40 C)
      - at most 50 MHz
      - mon_out_max_frequency_ff
-   * - Frequency on mon_out over the selected source's own, tt and ss
-     - 0.98 to 1.02
-     - mon_out_follows_RING, from bench monitor
+   * - First divider stage of each ring over the ring's frequency, from one high time, tt and ss
+     - 0.45 to 0.55
+     - monitor_RING_div1, from bench monitor
+   * - Second divider stage of each ring over the ring's frequency, from one high time, tt and ss (NAND2 ring tt only)
+     - 0.225 to 0.275
+     - monitor_RING_div2, from bench monitor
+   * - mon_out while rst_b holds the dividers cleared and for 19 ns after, with sel[0] stepped, tt and ss
+     - at least 0.9 of VDD
+     - mon_out_cleared, from bench monitor
 
 The area is the placement area, cell width times the 2.72 um row height. A cell without a series pull-up may take 1.3 times the kit cell. udm_nor2_1 may take 2.5 times, because each of its two series p devices must be about twice as wide as the pull-up of a balanced inverter. udm_dec2to4_1 is held to 1.3 times the composite of four sky130_fd_sc_hd__and3_1 and two sky130_fd_sc_hd__inv_1, which computes the same function with E active high.
 

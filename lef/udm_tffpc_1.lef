@@ -18,6 +18,14 @@ MACRO udm_tffpc_1
         RECT 0.515 0.995 0.685 1.325 ;
         RECT 1.475 0.995 1.645 1.325 ;
         RECT 6.510 0.995 6.680 1.325 ;
+      LAYER met1 ;
+        RECT 0.455 1.125 0.745 1.355 ;
+        RECT 1.415 1.125 1.705 1.355 ;
+        RECT 6.450 1.125 6.740 1.355 ;
+        RECT 0.530 1.355 0.670 1.800 ;
+        RECT 1.490 1.355 1.630 1.800 ;
+        RECT 6.525 1.355 6.665 1.800 ;
+        RECT 0.530 1.800 6.665 1.940 ;
     END
   END CLK
   PIN PRE_B
@@ -29,6 +37,14 @@ MACRO udm_tffpc_1
         RECT 8.845 0.995 9.015 1.325 ;
         RECT 10.420 0.995 10.590 1.325 ;
         RECT 12.100 0.995 12.270 1.325 ;
+      LAYER met2 ;
+        RECT 8.770 1.110 9.090 1.370 ;
+        RECT 10.345 1.110 10.665 1.370 ;
+        RECT 12.025 1.110 12.345 1.370 ;
+        RECT 8.860 1.370 9.000 1.790 ;
+        RECT 10.435 1.370 10.575 1.790 ;
+        RECT 12.115 1.370 12.255 1.790 ;
+        RECT 8.860 1.790 12.255 1.930 ;
     END
   END PRE_B
   PIN CLR_B
@@ -39,6 +55,12 @@ MACRO udm_tffpc_1
       LAYER li1 ;
         RECT 4.870 0.995 5.040 1.325 ;
         RECT 9.325 0.995 9.495 1.325 ;
+      LAYER met2 ;
+        RECT 4.885 0.440 9.480 0.580 ;
+        RECT 4.885 0.580 5.025 1.110 ;
+        RECT 9.340 0.580 9.480 1.110 ;
+        RECT 4.795 1.110 5.115 1.370 ;
+        RECT 9.250 1.110 9.570 1.370 ;
     END
   END CLR_B
   PIN VGND
@@ -182,25 +204,18 @@ MACRO udm_tffpc_1
       RECT 10.345 1.110 10.665 1.370 ;
       RECT 11.545 1.110 11.865 1.370 ;
       RECT 12.025 1.110 12.345 1.370 ;
-      RECT 0.455 1.125 0.745 1.355 ;
       RECT 0.935 1.125 1.225 1.355 ;
-      RECT 1.415 1.125 1.705 1.355 ;
       RECT 2.775 1.125 3.065 1.355 ;
       RECT 3.850 1.125 4.140 1.355 ;
       RECT 5.490 1.125 5.780 1.355 ;
       RECT 5.970 1.125 6.260 1.355 ;
-      RECT 6.450 1.125 6.740 1.355 ;
       RECT 7.710 1.125 8.000 1.355 ;
       RECT 10.880 1.125 11.170 1.355 ;
       RECT 12.880 1.125 13.170 1.355 ;
       RECT 14.195 1.125 14.485 1.355 ;
-      RECT 0.530 1.355 0.670 1.800 ;
-      RECT 1.490 1.355 1.630 1.800 ;
-      RECT 6.525 1.355 6.665 1.800 ;
       RECT 10.955 1.355 11.095 1.800 ;
       RECT 12.955 1.355 13.095 1.800 ;
       RECT 6.890 1.755 7.180 1.800 ;
-      RECT 0.530 1.800 6.665 1.940 ;
       RECT 6.890 1.800 13.095 1.940 ;
       RECT 6.890 1.940 7.180 1.985 ;
       RECT 1.185 2.080 1.505 2.140 ;
@@ -218,32 +233,20 @@ MACRO udm_tffpc_1
       RECT 1.740 0.380 2.060 0.440 ;
       RECT 9.710 0.380 10.030 0.440 ;
       RECT 1.740 0.440 4.545 0.580 ;
-      RECT 4.885 0.440 9.480 0.580 ;
       RECT 9.710 0.440 11.775 0.580 ;
       RECT 1.740 0.580 2.060 0.640 ;
       RECT 4.405 0.580 4.545 1.110 ;
-      RECT 4.885 0.580 5.025 1.110 ;
-      RECT 9.340 0.580 9.480 1.110 ;
       RECT 9.710 0.580 10.030 0.640 ;
       RECT 11.635 0.580 11.775 1.110 ;
       RECT 0.100 0.720 0.420 0.980 ;
       RECT 0.190 0.980 0.330 1.790 ;
       RECT 2.080 1.110 2.400 1.370 ;
       RECT 4.315 1.110 4.635 1.370 ;
-      RECT 4.795 1.110 5.115 1.370 ;
       RECT 7.215 1.110 7.535 1.370 ;
-      RECT 8.770 1.110 9.090 1.370 ;
-      RECT 9.250 1.110 9.570 1.370 ;
-      RECT 10.345 1.110 10.665 1.370 ;
       RECT 11.545 1.110 11.865 1.370 ;
-      RECT 12.025 1.110 12.345 1.370 ;
       RECT 2.170 1.370 2.310 1.790 ;
       RECT 7.305 1.370 7.445 1.790 ;
-      RECT 8.860 1.370 9.000 1.790 ;
-      RECT 10.435 1.370 10.575 1.790 ;
-      RECT 12.115 1.370 12.255 1.790 ;
       RECT 0.190 1.790 7.445 1.930 ;
-      RECT 8.860 1.790 12.255 1.930 ;
       RECT 1.185 2.080 1.505 2.140 ;
       RECT 13.725 2.080 14.045 2.140 ;
       RECT 1.185 2.140 14.045 2.280 ;

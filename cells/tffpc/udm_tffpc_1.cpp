@@ -258,6 +258,12 @@ Cell udm_tffpc_1()
     pin_on("CLR_B", controls.pads[1]);
     pin_on("Q", q.n_strips[1]);
     pin_on("Q_N", q_n.n_strips[2]);
+
+    // the inputs' own wiring covers their li1 pads, so a router reaches CLK on met1 and the
+    // asynchronous inputs on their met2 tracks
+    cell.pin("CLK", "met1", clk_in - met1_width / 2, band, clk_in + met1_width / 2, t4);
+    cell.pin("PRE_B", "met2", centre(controls.pads[0]), u3 - met1_width / 2, centre(forward.pads[3]), u3 + met1_width / 2);
+    cell.pin("CLR_B", "met2", centre(latch.pads[2]), u1 - met1_width / 2, centre(controls.pads[1]), u1 + met1_width / 2);
     return cell;
 }
 

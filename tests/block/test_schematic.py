@@ -68,6 +68,6 @@ def test_a_cell_pattern_that_matches_nothing_fails(tmp_path):
 def test_the_block_converts_with_every_instance():
     module = schematic.parse((ROOT / "block" / "udm_monitor.v").read_text())
     cells = sorted({instance.cell for instance in module.instances})
-    assert cells == ["sky130_fd_sc_hd__conb_1", "udm_inv_1", "udm_inv_4", "udm_nand2_1"]
-    assert module.ports == ["en", "sel[0]", "mon_out"]
-    assert len(module.instances) == 1 + 31 + 31 + 5
+    assert cells == ["sky130_fd_sc_hd__conb_1", "udm_inv_1", "udm_inv_4", "udm_nand2_1", "udm_tffpc_1"]
+    assert module.ports == ["en", "sel[0]", "rst_b", "mon_out"]
+    assert len(module.instances) == 1 + 2 * (31 + 5) + 5

@@ -3,7 +3,9 @@ vdd vpwr 0 pwl(0 1.6 1n 1.6)
 vss vgnd 0 0
 ven en 0 pwl(0 0 1n 0)
 vsel sel 0 0
-xdut en sel mon_out vpwr vgnd udm_monitor
+* the dividers stay cleared, so only the rings switch
+vrst rst_b 0 0
+xdut en sel rst_b mon_out vpwr vgnd udm_monitor
 cload mon_out 0 50f
 
 .control

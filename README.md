@@ -8,7 +8,7 @@ Each cell is described once, in C++17, and the project's geometry core turns the
 
 | command | what it does |
 |---|---|
-| `make` | builds udmgen with CMake, writes the views of every cell, extracts them with `signoff extract`, characterises them, places and routes the monitor block, runs `signoff run signoff/udmon.toml` and then the project's area check and the comparison of doc/cells.rst with the run |
+| `make` | builds udmgen with CMake, writes the views of every cell, extracts them with `signoff extract`, characterises them, places and routes the monitor block, runs `signoff run signoff/udmon.toml` and then the project's area check, the comparison of doc/cells.rst with the run and the project's ff run of the block's mon_out sources |
 | `make check` | the same views, characterisation and block, then the unit tests under CTest, then the same sign-off run and reports |
 | `bash .ci/run` | on a fresh machine, installs what is missing, runs `make check` and prints the time of each stage against its budget |
 
@@ -18,7 +18,7 @@ The LEF in lef/, the Liberty in lib/ and the Verilog models in cells/ are commit
 
 The specification (doc/spec.rst) sets the limits, and signoff/udmon.limits.toml holds them as one row for each limit and cell, which the sign-off run judges through the balance and compare benches in benches/ at tt and ss. signoff's own area figure for such a row is the bounding box of every layer, so tools/report/area_check.py judges the area rows on the placement area that the lvs check reports.
 
-The monitor block (doc/monitor.rst) is a structural netlist of udmon cells, block/udm_monitor.v, that OpenROAD-flow-scripts places and routes on the sky130hd platform with the udmon LEF, Liberty and GDS added and with no buffering or resizing. Sign-off checks the routed GDS with DRC and LVS, extracts the block as a cell whose schematic is written from the netlist, and runs the monitor bench on it at tt and ss.
+The monitor block (doc/monitor.rst) is a structural netlist of udmon cells, block/udm_monitor.v, that OpenROAD-flow-scripts places and routes on the sky130hd platform with the udmon LEF, Liberty and GDS added and with no buffering or resizing. Sign-off checks the routed GDS with DRC and LVS, extracts the block as a cell whose schematic is written from the netlist, and runs the monitor bench on it at tt and ss. ff is not a sign-off corner, so tools/block/ff_frequency.py judges the mon_out sources at ff on the same extraction, and tests/block/test_gate_level.py simulates the dividers and the selection at gate level with SDF from the Liberty.
 
 The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, the one list of unmet items. Rows keyed `udmon:` are matched by signoff against the failing checks, and a row under which nothing fails makes the run fail. Rows keyed `plan:` are the project's own and name each planned cell, ring, bench, fault and document that is not built yet. `SIGNOFF FAIL` and `SIGNOFF ERROR` make `make` and CI fail.
 
@@ -29,8 +29,9 @@ The last line of a sign-off run is its verdict. Only `SIGNOFF PASS` is signed of
 | g++ (C++17), CMake, make | the geometry core and udmgen |
 | Boost (Boost.Polygon), GoogleTest | shape merging, unit tests |
 | Magic, Netgen, KLayout, ngspice | unit tests and sign-off |
-| Python with the klayout module, at `$PYTHON_EXE` (default /opt/eda/bin/python3) | unit tests |
-| python3 (3.11 or later) with NumPy and pytest | the characteriser, its tests and the sizing decks' check |
+| Python with the klayout module, at `$PYTHON_EXE` (default /opt/eda/bin/python3) | unit tests and the pin metal of the routed block |
+| python3 (3.11 or later) with NumPy, pytest and the klayout module | the characteriser, its tests, the block tools' tests and the sizing decks' check |
+| Icarus Verilog, OpenSTA (`sta`) | the gate-level test of the monitor block |
 | sky130A in `$PDK_ROOT` (default /opt/pdk) | layers, rules, device models and kit cells |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), with OpenROAD, Yosys and KLayout | the monitor block's placement and routing |
 | `signoff` | DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, specification and routed-block checks |

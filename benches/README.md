@@ -12,9 +12,9 @@ udm_tffpc_1 is clocked instead: CLK carries the ramp, Q and Q_N each carry 10 fF
 
 A multi-input cell switches one input at a time while the others are high, each in its own window that starts after the output has settled. In a compare bench the two cells have separate supplies and input sources, so that each cell's supply charge and input charge are integrated apart. The kit cell is instantiated by name, and signoff supplies it extracted from the kit's own layout.
 
-The monitor bench runs on the routed block udm_monitor, extracted like a cell, with 50 fF on mon_out. en rises at 0.2 ns and sel[0] at 8 ns, in one window of 20 ns. It prints each ring's frequency on the net of its last stage (inv_ring_mhz, nand2_ring_mhz), each source's frequency on mon_out while it is selected (mon_out_inv_mhz, measured from 1 ns, and mon_out_nand2_mhz, from 9 ns), their ratios to the rings' own (follow_inv_ratio, follow_nand2_ratio), slowest_source_mhz and fastest_source_mhz, and tie_hi_min_v, the lowest level of the NAND2 ring's tie while the rings run. A ring's frequency rests on two periods of the inverter ring and one of the NAND2 ring, because at ss the NAND2 ring's period is 6.4 ns.
+The monitor bench runs on the routed block udm_monitor, extracted like a cell, with 50 fF on mon_out. rst_b is low from the start and rises at 1 ns, before either ring's first edge, en rises at 0.2 ns and sel[0] at 10 ns, in one window of 20 ns. It prints each ring's frequency on the net of its last stage (inv_ring_mhz, nand2_ring_mhz), over two periods of the inverter ring and one of the NAND2 ring, because at ss the NAND2 ring's period is 6.8 ns. The first two stages of each divider are judged from one high time each, because a stage's Q is high for one period of its clock. inv_div1_ratio is half the ring's period over the high time of the first stage, 0.5 when the stage divides by two, and inv_div2_ratio is the same for the second stage, 0.25 when it divides by four. At ss the second stage of the NAND2 ring falls after the window, so nand2_div2_down and nand2_div2_ratio may fail there and its row is judged at tt. No source's first edge reaches mon_out within the window, because it comes 16 ring periods after rst_b rises. mon_out_cleared_share is therefore the lowest level of mon_out over the whole window as a share of VDD, which holds only if rst_b cleared the fifth stages and neither selected source moved through the step of sel[0]. slowest_source_mhz and fastest_source_mhz are the rings' frequencies over 32, and tests/block/test_gate_level.py shows at gate level that mon_out runs at exactly that rate. tie_hi_min_v is the lowest level of the tie that holds the NAND2 ring's spare inputs and every PRE_B, while the rings run.
 
-tff_pair holds two udm_tffpc_1 of a ripple divider. Each stage clocks the next from Q_N, and a third udm_tffpc_1 takes the second stage's Q_N on its CLK pin, so every Q_N carries the CLK pin of a following stage and 3 fF of wire. rst_b clears all three from the start and rises at 0.2 ns, and PRE_B is high. The clock is an ideal source at 386 MHz with the 80 ps ramp. That is the frequency of the udm_inv_1 ring at tt in the Results section of Monitor block (the sign-off run's monitor bench prints inv_ring_mhz = 385.965), the highest rate that a ring gives a first stage. ss is clocked at the same rate, because the ring is slower at ss. Each frequency is taken from the rising 50 % crossings of CLK and of each stage's Q_N from the 8th clock edge to the 16th, which are 8, 4 and 2 periods. A single period of a Q_N differs by up to 0.4 % with the state of the stage that it clocks, and the window is one whole cycle of the three stages, over which these differences cancel. The first clock edge is at 1 ns, and the run is 44 ns long.
+tff_pair holds two udm_tffpc_1 of a ripple divider. Each stage clocks the next from Q_N, and a third udm_tffpc_1 takes the second stage's Q_N on its CLK pin, so every Q_N carries the CLK pin of a following stage and 3 fF of wire. rst_b clears all three from the start and rises at 0.2 ns, and PRE_B is high. The clock is an ideal source at 386 MHz with the 80 ps ramp. That was the frequency of the udm_inv_1 ring at tt before the dividers loaded its last stage (the sign-off run's monitor bench printed inv_ring_mhz = 385.965), and it stays above every ring's rate in the block. ss is clocked at the same rate, because the ring is slower at ss. Each frequency is taken from the rising 50 % crossings of CLK and of each stage's Q_N from the 8th clock edge to the 16th, which are 8, 4 and 2 periods. A single period of a Q_N differs by up to 0.4 % with the state of the stage that it clocks, and the window is one whole cycle of the three stages, over which these differences cancel. The first clock edge is at 1 ns, and the run is 44 ns long.
 
 One bench can be run while designing:
 
