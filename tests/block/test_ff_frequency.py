@@ -121,8 +121,14 @@ def waveforms(stop=20e-9, step=10e-12):
 GOOD = waveforms()
 
 
-def test_square_waves_give_their_frequencies():
-    found = ff_frequency.figures(GOOD, RINGS)
+def figures_of(text, folder):
+    path = folder / "waves.txt"
+    path.write_text(text)
+    return ff_frequency.figures(path, RINGS)
+
+
+def test_square_waves_give_their_frequencies(tmp_path):
+    found = figures_of(GOOD, tmp_path)
     assert found["inv_ring"].ring_mhz == pytest.approx(500, rel=1e-6)
     assert found["nand2_ring"].ring_mhz == pytest.approx(400, rel=1e-6)
     assert found["inv_ring"].ratio == pytest.approx(0.5, rel=1e-6)
@@ -138,24 +144,29 @@ def garble(line_index, column, word):
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD.replace(" v(xdut.nand2_div1)", "", 1), "no column v\\(xdut.nand2_div1\\)"),
-    (garble(899, 2, "1.9x5"), "line 900: v\\(xdut.inv_div1\\) is not a number"),
-    (garble(899, 3, "nan"), "line 900: v\\(xdut.nand2_ring_30\\) is not finite"),
-    (garble(899, 4, ""), "line 900 has 4 columns"),
-    (GOOD.replace("time", "index", 1), "not time"),
-    ("", "empty"),
+    (GOOD.replace(" v(xdut.nand2_div1)", "", 1), "expected time .* v\\(xdut.nand2_div1\\)"),
+    (garble(899, 2, "1.9x5"), "a value is not a number"),
+    (garble(899, 3, "nan"), "a value is not finite"),
+    (garble(899, 4, ""), "line 900: 4 fields, expected 5"),
+    (GOOD.replace("time", "index", 1), "header 'index"),
+    ("", "header ''"),
     (waveforms(stop=15e-9), "ends at 15 ns"),
 ])
-def test_a_missing_or_garbled_ngspice_figure_fails(text, message):
+def test_a_missing_or_garbled_ngspice_figure_fails(tmp_path, text, message):
     with pytest.raises(ff_frequency.FrequencyError, match=message):
-        ff_frequency.figures(text, RINGS)
+        figures_of(text, tmp_path)
 
 
-def test_a_first_stage_that_never_toggles_fails():
+def test_a_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(ff_frequency.FrequencyError, match="no waveform"):
+        ff_frequency.figures(tmp_path / "waves.txt", RINGS)
+
+
+def test_a_first_stage_that_never_toggles_fails(tmp_path):
     lines = GOOD.split("\n")
     flat = [lines[0]] + [" ".join(line.split()[:2] + ["0"] + line.split()[3:]) for line in lines[1:] if line.strip()]
     with pytest.raises(ff_frequency.FrequencyError, match="inv_div1 has 0 rising edges"):
-        ff_frequency.figures("\n".join(flat), RINGS)
+        figures_of("\n".join(flat) + "\n", tmp_path)
 
 
 def test_one_period_is_the_least_that_gives_a_frequency():
@@ -269,7 +280,7 @@ def simulated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
     deck, last = cell_ring_deck()
     ff_frequency.run_ngspice(folder, deck)
-    columns = ff_frequency.read_waveforms((folder / "waves.txt").read_text(), [f"v({last})"])
+    columns = ff_frequency.read_waveforms(folder / "waves.txt", [f"v({last})"])
     cells_mhz = ff_frequency.frequency_mhz(columns["time"], columns[f"v({last})"], last)
     print({name: (figure.ring_mhz, figure.source_mhz, figure.ratio) for name, figure in found.items()}, cells_mhz)
     return found, cells_mhz

@@ -68,7 +68,8 @@ def measured(tmp_path_factory):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "top.sp").write_text(f"start-up of the monitor block at ss\n.lib {MODELS} ss\n.temp 100\n"
                                    ".include udm_monitor.spice\n.include start_up.sp\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     out = {}
     for case, (start, stop) in WINDOWS.items():

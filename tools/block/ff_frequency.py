@@ -14,8 +14,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "characterise"))
 
 import schematic  # noqa: E402
+import waveform  # noqa: E402
+from run import FATAL  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "block" / "udm_monitor.v"
@@ -46,9 +49,6 @@ RATIO_RANGE = (0.49, 0.51)
 
 # the run takes a few minutes, so this only stops a hung simulator
 TIMEOUT = 3600
-
-FATAL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|"
-                   r"could not find|unknown subckt|no such vector|cannot open", re.IGNORECASE)
 
 # the block's ports and the bench nets they connect to
 PORT_NETS = {"en": "en", "sel[0]": "sel", "rst_b": "rst_b", "mon_out": "mon_out", "vpwr": "vpwr", "vgnd": "vgnd"}
@@ -238,38 +238,15 @@ def run_ngspice(folder, text, timeout=TIMEOUT):
 
 # waveforms
 
-def read_waveforms(text, names):
-    """The columns of a wrdata table (single time scale, vector names on the first line) by name."""
-    lines = [line for line in text.split("\n") if line.strip()]
-    if not lines:
-        raise FrequencyError("the waveform table is empty")
-    header = lines[0].split()
-    if header[:1] != ["time"]:
-        raise FrequencyError(f"the waveform table starts with {lines[0].strip()!r}, not time")
-    columns = {name: [] for name in header}
-    if len(columns) != len(header):
-        raise FrequencyError("the waveform table names a column twice")
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise FrequencyError(f"the waveform table has no column {', '.join(missing)}")
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise FrequencyError(f"waveform line {number} has {len(words)} columns, not {len(header)}")
-        for name, word in zip(header, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise FrequencyError(f"waveform line {number}: {name} is not a number ({word!r})") from None
-            if not math.isfinite(value):
-                raise FrequencyError(f"waveform line {number}: {name} is not finite ({word})")
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise FrequencyError("the waveform's times do not rise")
+def read_waveforms(path, names):
+    """The time and the named columns of a wrdata table, which must reach the end of the window."""
+    try:
+        times, columns = waveform.read(path, names)
+    except waveform.MeasureError as error:
+        raise FrequencyError(str(error)) from None
     if times[-1] < WINDOW[1] * (1 - 1e-6):
         raise FrequencyError(f"the waveform ends at {times[-1] * 1e9:g} ns, before {WINDOW[1] * 1e9:g} ns")
-    return columns
+    return dict(columns, time=times)
 
 
 def rising_edges(times, values, level, start, stop):
@@ -292,8 +269,8 @@ def frequency_mhz(times, values, name):
     return 1e-6 * (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def figures(text, rings):
-    columns = read_waveforms(text, vectors(rings))
+def figures(path, rings):
+    columns = read_waveforms(path, vectors(rings))
     times = columns["time"]
     out = {}
     for ring in rings:
@@ -345,11 +322,7 @@ def simulate(folder, extracted, models, ports, rings):
     check_nets(folder / "udm_monitor.spice", [net for ring in rings for net in (ring.last, ring.first_stage)])
 
     run_ngspice(folder, deck(Path(models).resolve(), "udm_monitor.spice", ports, rings))
-    try:
-        text = (folder / "waves.txt").read_text()
-    except OSError as error:
-        raise FrequencyError(f"ngspice wrote no waveforms: {error.strerror}") from None
-    return figures(text, rings)
+    return figures(folder / "waves.txt", rings)
 
 
 def measure(extracted=EXTRACTED, netlist=NETLIST, names=None, models=MODELS, folder=None):
