@@ -20,7 +20,7 @@ endef
 
 # prerequisites run in the order written, because check needs the tests before the sign-off
 .NOTPARALLEL:
-.PHONY: all udmgen views extract characterise block signoff report test check update doc clean fault-cell
+.PHONY: all udmgen views extract characterise block ff signoff report test check update doc clean fault-cell
 
 all: report
 
@@ -41,16 +41,20 @@ characterise: extract
 block: characterise
 	$(call timed,block,$(MAKE) --no-print-directory -f block/flow.mk BUILD=$(BUILD) JOBS=$(JOBS) && signoff extract $(CONFIG) udm_monitor)
 
-signoff: block
+# ff is not a sign-off corner, so the mon_out sources are judged at ff by the project's own run of the
+# extracted block, whose report the tests read
+ff: block
+	$(call timed,ff,python3 tools/block/ff_frequency.py --out $(BUILD)/block/ff_frequency.txt)
+
+signoff: ff
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # the spec check's own area figure is a bounding box, so the placement area from lvs is judged here;
-# doc/cells.rst must be the one that this run's benches give; ff is not a sign-off corner, so the
-# mon_out sources are judged at ff by the project's own run of the extracted block
+# doc/cells.rst must be the one that this run's benches give
 report: signoff
-	$(call timed,report,python3 tools/report/area_check.py --config $(CONFIG) --report $(BUILD)/signoff/udmon/report.json && python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --check doc/cells.rst && python3 tools/block/ff_frequency.py --out $(BUILD)/block/ff_frequency.txt)
+	$(call timed,report,python3 tools/report/area_check.py --config $(CONFIG) --report $(BUILD)/signoff/udmon/report.json && python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --check doc/cells.rst)
 
-test: block
+test: ff
 	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS))
 
 check: test report

@@ -14,6 +14,7 @@ import schematic  # noqa: E402
 
 TOOL = ROOT / "tools" / "block" / "ff_frequency.py"
 EXTRACTED = ROOT / "build" / "extracted"
+REPORT = ROOT / "build" / "block" / "ff_frequency.txt"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 DIVISOR = 2 ** netlist.DIVIDER_STAGES
 
@@ -273,28 +274,57 @@ def cell_ring_deck():
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    block = EXTRACTED / "udm_monitor.spice"
-    assert block.exists(), f"{block} is missing: run the block flow and its extraction first"
-    found = ff_frequency.measure(extracted=block, folder=tmp_path_factory.mktemp("block"))
+    found = ff_frequency.read_report(REPORT)
 
     folder = tmp_path_factory.mktemp("cells")
     deck, last = cell_ring_deck()
     ff_frequency.run_ngspice(folder, deck)
     columns = ff_frequency.read_waveforms(folder / "waves.txt", [f"v({last})"])
     cells_mhz = ff_frequency.frequency_mhz(columns["time"], columns[f"v({last})"], last)
-    print({name: (figure.ring_mhz, figure.source_mhz, figure.ratio) for name, figure in found.items()}, cells_mhz)
+    print(found, cells_mhz)
     return found, cells_mhz
 
 
 def test_the_block_divides_every_ring(simulated):
     found, _ = simulated
     assert sorted(found) == ["inv_ring", "nand2_ring"]
-    for figure in found.values():
-        assert ff_frequency.RATIO_RANGE[0] <= figure.ratio <= ff_frequency.RATIO_RANGE[1]
-        assert figure.source_mhz == pytest.approx(figure.ring_mhz / DIVISOR)
+    for ring_mhz, source_mhz, ratio in found.values():
+        assert ff_frequency.RATIO_RANGE[0] <= ratio <= ff_frequency.RATIO_RANGE[1]
+        assert source_mhz == pytest.approx(ring_mhz / DIVISOR, abs=1e-3)
 
 
 def test_the_inverter_ring_agrees_with_a_ring_of_the_cells(simulated):
     found, cells_mhz = simulated
-    share = found["inv_ring"].ring_mhz / cells_mhz
-    assert AGREEMENT[0] <= share <= AGREEMENT[1], (found["inv_ring"].ring_mhz, cells_mhz)
+    share = found["inv_ring"][0] / cells_mhz
+    assert AGREEMENT[0] <= share <= AGREEMENT[1], (found["inv_ring"][0], cells_mhz)
+
+
+# the report that the ff run of make leaves for the check above
+
+def test_the_report_gives_back_what_was_judged(tmp_path):
+    found = {"inv_ring": figures(472.98, 0.4999), "nand2_ring": figures(327.7)}
+    text, _ = ff_frequency.judge(found, limit())
+    (tmp_path / "report.txt").write_text(text)
+    read = ff_frequency.read_report(tmp_path / "report.txt")
+    assert read["inv_ring"] == pytest.approx((472.98, 472.98 / DIVISOR, 0.4999), abs=1e-3)
+    assert read["nand2_ring"][0] == pytest.approx(327.7)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[1:], "title"),
+    (lambda lines: lines[:2] + ["inv_ring 472.98 14.781"] + lines[3:], "line 3: unreadable"),
+    (lambda lines: lines[:2] + ["inv_ring 472.98 1x.781 0.4999"] + lines[3:], "line 3: unreadable"),
+    (lambda lines: [line for line in lines if not line.startswith("fastest_source_mhz")], "unreadable ring row .fastest source"),
+    (lambda lines: lines[:3], "no fastest_source_mhz"),
+    (lambda lines: lines[:2] + [line for line in lines if line.startswith("fastest_source_mhz")], "holds no ring"),
+])
+def test_a_garbled_report_fails(tmp_path, change, message):
+    text, _ = ff_frequency.judge({"inv_ring": figures(472.98)}, limit())
+    (tmp_path / "report.txt").write_text("\n".join(change(text.splitlines())) + "\n")
+    with pytest.raises(ff_frequency.FrequencyError, match=message):
+        ff_frequency.read_report(tmp_path / "report.txt")
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(ff_frequency.FrequencyError, match="no ff report"):
+        ff_frequency.read_report(tmp_path / "report.txt")

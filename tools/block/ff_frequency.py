@@ -314,6 +314,29 @@ def judge(found, limit):
     return "\n".join(lines) + "\n", divides and within
 
 
+def read_report(path):
+    """Ring and source MHz and first-stage ratio of every ring in a report that judge() wrote."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FrequencyError(f"no ff report {path}: {error.strerror}") from None
+    if len(lines) < 3 or not lines[0].startswith(f"{BLOCK} at {CORNER},") or lines[1].split()[:1] != ["ring"]:
+        raise FrequencyError(f"{path} does not start with the report's title and table head")
+    found = {}
+    for number, line in enumerate(lines[2:], start=3):
+        if line.startswith("fastest_source_mhz = "):
+            if not found:
+                raise FrequencyError(f"{path} holds no ring")
+            return found
+        words = line.split()
+        try:
+            ring_mhz, source_mhz, ratio = (float(word) for word in words[1:])
+        except ValueError:
+            raise FrequencyError(f"{path}, line {number}: unreadable ring row {line.strip()!r}") from None
+        found[words[0]] = (ring_mhz, source_mhz, ratio)
+    raise FrequencyError(f"{path} has no fastest_source_mhz line")
+
+
 def simulate(folder, extracted, models, ports, rings):
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -45,7 +45,7 @@ Each ring's frequency is taken from the rising edges of its last net between 0.2
 | source MHz | ring MHz over 2 ** divider stages |
 | first-stage ratio | first stage's frequency over the ring's |
 
-The fastest source is judged against the max of the row mon_out_max_frequency_ff in signoff/udmon.limits.toml, which must be in MHz. The run fails when the fastest source is over that max, or when a first-stage ratio lies outside 0.49 to 0.51, because the source figure assumes that every stage divides by two.
+`make ff` runs it after the block flow and leaves the report in build/block/ff_frequency.txt, whose ring rows tests/block/test_ff_frequency.py reads back with read_report() and compares with a ring of the separately extracted cells. The fastest source is judged against the max of the row mon_out_max_frequency_ff in signoff/udmon.limits.toml, which must be in MHz. The run fails when the fastest source is over that max, or when a first-stage ratio lies outside 0.49 to 0.51, because the source figure assumes that every stage divides by two.
 
 A missing or unreadable structural netlist, extracted netlist or model library, a ring that is named but absent, a ring that clocks no divider, and an extracted block whose ports differ from en, sel[0], rst_b, mon_out, VPWR and VGND each stop the tool before ngspice starts. A missing ngspice, an error in its log, a non-zero exit, a run longer than an hour, and a waveform table that lacks a column, holds a value that is unreadable or not finite, or ends before 20 ns each stop it too. So does a net with fewer than two rising edges in the window. The exit status is then 1, and no report is written.
 
