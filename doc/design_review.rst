@@ -51,12 +51,12 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - CI overruns 60 minutes on 2 cores. The plan's stages summed to 65 minutes before sign-off, the flip-flop needs about 630 transients per corner, and a fault whose build reruns everything adds two hours.
      - serious
      - Stage budgets that sum to 50 minutes, at most 2,000 transients per corner, flip-flop jobs first and one thread for each ngspice. The build of each fault regenerates only the patched cell.
-     - .ci/run prints each stage's time against its budget, the liberty step refuses more than 2,000 transients per corner (tests/characterise/test_command.py), and each ngspice runs one thread through a .spiceinit with num_threads=1. The flip-flop's two jobs for each corner start before every other job. A clean clone of commit 66b8fd8 on 2 cores (taskset -c 0,1), with udm_tffpc_1 characterised at 854 transients at tt and 864 at ss, took 1,079 s in total, 447 s of it for characterisation, 90 s for the block flow and 329 s for the sign-off run and reports, of which the faults check took 170 s. The header's fault is not built yet (``plan:fault:header_gate_contact_removed``).
+     - .ci/run prints each stage's time against its budget, the liberty step refuses more than 2,000 transients per corner (tests/characterise/test_command.py), and each ngspice runs one thread through a .spiceinit with num_threads=1. The flip-flop's two jobs for each corner start before every other job. A clean clone of commit 0049c1e on 2 cores (taskset -c 0,1), with udm_tffpc_1 characterised at 854 transients at tt and 864 at ss and the dividers in the block, took 1,855 s in total, 349 s of it for characterisation, 76 s for the block flow and its extraction, 525 s for the unit tests and 835 s for the sign-off run and reports, of which the faults check took 456 s. That run stopped at the comparison of doc/cells.rst, which was then regenerated. The header's fault is not built yet (``plan:fault:header_gate_contact_removed``).
    * - R9
      - On the extracted block the monitor bench takes about 20 s of wall time per simulated ns. Watching divide-by-64 outputs at every address would take hours and exceed the 30-minute bench limit of signoff.
      - serious
      - The monitor bench watches inner nets in windows of at most 20 ns per corner, and the dividers divide by 32. The full divide chain and every address are simulated at gate level with Liberty delays, and a bench of two flip-flops runs at ring rate.
-     - The monitor bench runs one window of 20 ns per corner on the block with its two dividers, and took 197 s at ss and 192 s at tt in ``signoff sim``. It judges the first two stages of each divider from one high time each (rows ``monitor_RING_div1`` and ``monitor_RING_div2``). At ss the second stage of the NAND2 ring falls 3.5 ring periods after en, past the window, so that row is judged at tt only. tests/block/test_gate_level.py simulates both dividers, rst_b and both addresses of sel[0] at gate level with SDF from OpenSTA on the tt and ss Liberty and the routed SPEF, and finds every mon_out period exactly 32 periods of the selected ring. The bench tff_pair clocks two udm_tffpc_1 of a ripple divider at 386 MHz for 44 ns, and each stage divides by exactly two at tt and ss, in about 26 s per corner. The other fourteen addresses wait for the selection (``plan:block:selection``).
+     - The monitor bench runs one window of 20 ns per corner on the block with its two dividers, and took 197 s at ss and 192 s at tt in ``signoff sim`` on 8 cores, and 250 s and 248 s side by side in the clean-clone run of commit 0049c1e on 2 cores. It judges the first two stages of each divider from one high time each (rows ``monitor_RING_div1`` and ``monitor_RING_div2``). At ss the second stage of the NAND2 ring falls 3.5 ring periods after en, past the window, so that row is judged at tt only. tests/block/test_gate_level.py simulates both dividers, rst_b and both addresses of sel[0] at gate level with SDF from OpenSTA on the tt and ss Liberty and the routed SPEF, and finds every mon_out period exactly 32 periods of the selected ring. The bench tff_pair clocks two udm_tffpc_1 of a ripple divider at 386 MHz for 44 ns, and each stage divides by exactly two at tt and ss, in about 26 s per corner. The other fourteen addresses wait for the selection (``plan:block:selection``).
    * - R10
      - A divide-by-2 source runs at 0.5 to 1.2 GHz, far above the 50 MHz pad limit, and an x1 NAND cannot drive the pad net.
      - serious

@@ -65,7 +65,7 @@ runs the flow in build/block and leaves udm_monitor.odb, udm_monitor.gds, udm_mo
 Results
 -------
 
-The figures below are from ``make check`` on 8 cores in the work tree of the commit that added the dividers. The tt and ss frequencies are those of the sign-off run's monitor bench on the routed block as ``signoff extract`` writes it, and the ff frequencies those of tools/block/ff_frequency.py on the same extraction. The Liberty figures are those of tools/block/ring_frequency.py on the same run's tt and ss Liberty and the flow's SPEF, the sum over the stages of the rise and fall delays at each stage's load (the input capacitance of the pins it drives and its routed wire), with each input slew taken from the stage before. Each source on mon_out runs at its ring's frequency over 32.
+The figures below are from ``bash .ci/run`` on a clean clone of commit 0049c1e with an empty HOME on 2 cores (taskset -c 0,1). The tt and ss frequencies are those of the sign-off run's monitor bench on the routed block as ``signoff extract`` writes it. The ff frequencies are those of tools/block/ff_frequency.py, run in the work tree at commit 119c1d2 on a routing of the same netlist, LEF and flow settings. The Liberty figures are those of tools/block/ring_frequency.py on the same run's tt and ss Liberty and the flow's SPEF, the sum over the stages of the rise and fall delays at each stage's load (the input capacitance of the pins it drives and its routed wire), with each input slew taken from the stage before. Each source on mon_out runs at its ring's frequency over 32.
 
 .. list-table::
    :header-rows: 1
@@ -97,4 +97,4 @@ The rings run 8 to 12 % slower than the Liberty sum. The first divider stage's C
 
 At gate level, with SDF that OpenSTA writes from the same Liberty and SPEF, tests/block/test_gate_level.py finds every mon_out period exactly 32 periods of the selected ring at tt and ss. Its rings run at 386.61 and 264.62 MHz at tt and 255.53 and 165.70 MHz at ss, within 1.2 % of the Liberty sum.
 
-The die is 47.82 um by 47.82 um (2,286 um2) and the core 43.24 um by 40.80 um (1,764 um2), with the cells taking 672 um2 and the taps 31 um2, 40 % of the core. In ``signoff sim`` the monitor bench took 197 s at ss and 192 s at tt, the two corners running side by side.
+The die is 47.82 um by 47.82 um (2,286 um2) and the core 43.24 um by 40.80 um (1,764 um2), with the cells taking 672 um2 and the taps 31 um2, 40 % of the core. In the same run the block stage, the flow and the block's extraction, took 76 s, and the monitor bench took 250 s at ss and 248 s at tt, the two corners running side by side.
