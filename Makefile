@@ -20,7 +20,7 @@ endef
 
 # prerequisites run in the order written, because check needs the tests before the sign-off
 .NOTPARALLEL:
-.PHONY: all udmgen views extract characterise block ff signoff report test check update doc clean fault-cell
+.PHONY: all udmgen views extract characterise block ff signoff report test test-after-signoff check update doc clean fault-cell
 
 all: report
 
@@ -55,9 +55,13 @@ report: signoff
 	$(call timed,report,python3 tools/report/area_check.py --config $(CONFIG) --report $(BUILD)/signoff/udmon/report.json && python3 tools/report/cells_doc.py --config $(CONFIG) --signoff $(BUILD)/signoff/udmon --check doc/cells.rst)
 
 test: ff
-	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS))
+	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS) --no-tests=error -LE after_signoff)
 
-check: test report
+# tests that read the sign-off run's own figures
+test-after-signoff: signoff
+	$(call timed,test,ctest --test-dir $(BUILD)/cmake --output-on-failure -j$(JOBS) --no-tests=error -L after_signoff)
+
+check: test report test-after-signoff
 
 # copy the rebuilt LEF, Liberty, Verilog models and block netlist over the committed ones, after a change that moves them
 update: characterise

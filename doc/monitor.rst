@@ -93,7 +93,7 @@ The figures below are from ``bash .ci/run`` on a clean clone of commit 0049c1e w
      - 165.99
      - 10.24
 
-The rings run 8 to 12 % slower than the Liberty sum. The first divider stage's CLK pin (7.2 fF at tt) loads each ring's last stage, so the inverter ring runs 9 % slower at tt than on the block without dividers (385.97 MHz). The slowest source at ss is the NAND2 ring's at 4.59 MHz, and the fastest at ff the inverter ring's at 14.78 MHz, against the limits of at least 1 MHz at ss and at most 50 MHz at ff.
+The rings run 8 to 12 % slower than the Liberty sum. After the sign-off run of ``make check``, tests/benches/test_ring_frequency.py reads the monitor bench's ring frequencies at tt and ss from that run's logs and requires each within 20 % of its own Liberty sum and further than 20 % from the other ring's, so that a factor of 2 or the two rings' figures exchanged fail. The first divider stage's CLK pin (7.2 fF at tt) loads each ring's last stage, so the inverter ring runs 9 % slower at tt than on the block without dividers (385.97 MHz). The slowest source at ss is the NAND2 ring's at 4.59 MHz, and the fastest at ff the inverter ring's at 14.78 MHz, against the limits of at least 1 MHz at ss and at most 50 MHz at ff.
 
 At gate level, with SDF that OpenSTA writes from the same Liberty and SPEF, tests/block/test_gate_level.py finds every mon_out period exactly 32 periods of the selected ring at tt and ss. Its rings run at 386.61 and 264.62 MHz at tt and 255.53 and 165.70 MHz at ss, within 1.2 % of the Liberty sum.
 

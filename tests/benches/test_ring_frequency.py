@@ -1,49 +1,39 @@
+import re
+import subprocess
 import sys
 
 import pytest
-from conftest import ROOT, run_bench
+from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "tools" / "block"))
-
-import ring_frequency  # noqa: E402
-
+SIGNOFF = ROOT / "build" / "signoff" / "udmon" / "spec" / "monitor"
+TOOL = ROOT / "tools" / "block" / "ring_frequency.py"
 NETLIST = ROOT / "block" / "udm_monitor.v"
-LIBERTY = ROOT / "build" / "lib" / "udmon_tt.lib"
 SPEF = ROOT / "build" / "block" / "udm_monitor.spef"
 RINGS = ["inv_ring", "nand2_ring"]
-
-# the Liberty sum drives each stage with a straight ramp into a fixed capacitor, while a ring stage
-# sees its neighbour's waveform and gate; the routed rings ran 7 to 12 % under the sum at tt and ss
-SHARE = 0.2
+CORNERS = ["tt", "ss"]
 
 
-def close(bench, prediction):
-    return abs(bench / prediction - 1) <= SHARE
+def compare(corner, log):
+    command = [sys.executable, str(TOOL), str(NETLIST), "--liberty", str(ROOT / "build" / "lib" / f"udmon_{corner}.lib"),
+               "--spef", str(SPEF), "--ring", *RINGS, "--bench-log", str(log)]
+    return subprocess.run(command, capture_output=True, text=True)
 
 
-@pytest.fixture(scope="module")
-def monitor():
-    return run_bench("monitor", "tt")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_signoff_run_rings_lie_at_the_liberty_sum(corner):
+    result = compare(corner, SIGNOFF / corner / "run.log")
+    print(f"{corner}:\n{result.stdout}{result.stderr}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert all(f"{ring}: bench " in result.stdout for ring in RINGS)
 
 
-@pytest.fixture(scope="module")
-def predicted():
-    return ring_frequency.predict(NETLIST, [LIBERTY], SPEF, RINGS)
+def test_the_rings_swapped_in_a_copy_of_the_signoff_log_fail(tmp_path):
+    text = (SIGNOFF / "tt" / "run.log").read_text()
+    names = [f"{ring}_mhz" for ring in RINGS]
+    assert all(len(re.findall(rf"^{name}\s*=", text, re.M)) == 1 for name in names), "a ring is not printed once"
+    swapped = text.replace(names[0], "held_mhz").replace(names[1], names[0]).replace("held_mhz", names[1])
+    (tmp_path / "run.log").write_text(swapped)
+    result = compare("tt", tmp_path / "run.log")
+    assert result.returncode == 1, result.stdout
+    assert "more than 20 % from its own sum" in result.stdout
 
-
-@pytest.mark.parametrize("ring", RINGS)
-def test_the_ring_runs_at_the_liberty_sum_of_its_stages(monitor, predicted, ring):
-    bench = monitor[f"{ring}_mhz"]
-    print(f"{ring}: monitor bench {bench:.1f} MHz, Liberty sum {predicted[ring]:.1f} MHz at tt")
-    assert close(bench, predicted[ring]), (bench, predicted[ring])
-
-
-def test_the_rings_are_told_apart(monitor, predicted):
-    assert not close(monitor["inv_ring_mhz"], predicted["nand2_ring"])
-    assert not close(monitor["nand2_ring_mhz"], predicted["inv_ring"])
-
-
-def test_the_bounds_catch_a_factor_of_two():
-    assert close(120.0, 100.0) and close(80.0, 100.0)
-    assert not close(120.1, 100.0) and not close(79.9, 100.0)
-    assert not close(200.0, 100.0) and not close(50.0, 100.0)

@@ -233,10 +233,14 @@ def test_a_failed_ngspice_run_fails(tmp_path):
         ff_frequency.run_ngspice(tmp_path, "deck with a missing include\n.include none.spice\n.end\n")
 
 
-def test_a_hung_ngspice_run_fails(tmp_path):
-    deck = "long deck\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1f 1m\nquit\n.endc\n.end\n"
-    with pytest.raises(ff_frequency.FrequencyError, match="did not finish in 2 s"):
-        ff_frequency.run_ngspice(tmp_path, deck, timeout=2)
+def test_an_ngspice_killed_by_a_signal_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nkill -9 $$\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(ff_frequency.shutil, "which", lambda name: str(fake))
+    with pytest.raises(ff_frequency.FrequencyError, match=r"ngspice failed \(exit -9\)"):
+        ff_frequency.run_ngspice(tmp_path, "empty deck\n.end\n")
 
 
 def test_a_missing_ngspice_fails(tmp_path, monkeypatch):

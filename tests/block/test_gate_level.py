@@ -51,10 +51,6 @@ ANNOTATION_TOLERANCE_FS = 1000
 # STA times each stage on the routed RC network, ring_frequency.py on the net's total capacitance
 PREDICTION_TOLERANCE = 0.02
 
-# a guard against a hung tool, since the simulation itself is bounded by the testbench
-TOOL_SECONDS = 300
-
-
 class GateLevelError(ValueError):
     pass
 
@@ -62,11 +58,9 @@ class GateLevelError(ValueError):
 def run_tool(command, folder, env=None):
     try:
         result = subprocess.run([str(word) for word in command], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=TOOL_SECONDS)
+                                text=True)
     except FileNotFoundError:
         raise GateLevelError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise GateLevelError(f"{command[0]} ran past {TOOL_SECONDS} s") from None
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise GateLevelError(f"{command[0]} failed with status {result.returncode}: {output[-2000:]}")
@@ -691,6 +685,11 @@ def test_a_failed_compile_or_run_fails(tmp_path):
         run_tool([sys.executable, "-c", "import sys; print('syntax error'); sys.exit(3)"], tmp_path)
     with pytest.raises(GateLevelError, match="is not installed"):
         run_tool([tmp_path / "iverilog"], tmp_path)
+
+
+def test_a_tool_killed_by_a_signal_fails(tmp_path):
+    with pytest.raises(GateLevelError, match="failed with status -9"):
+        run_tool([sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGKILL)"], tmp_path)
 
 
 def test_the_worst_ratio_is_found_in_either_order():

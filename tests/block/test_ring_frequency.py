@@ -135,3 +135,53 @@ def test_a_missing_file_fails_and_prints_nothing(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "none.spef" in result.stderr and result.stdout == ""
+
+
+# against a bench's log
+
+def run_compare(spef, log):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "block" / "ring_frequency.py"), str(NETLIST),
+                           "--liberty", str(LIBERTY), "--spef", str(spef), "--ring", "r", "--bench-log", str(log)],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("share, passes", [(1.19, True), (1.21, False), (0.81, True), (0.79, False)])
+def test_a_bench_just_inside_or_past_the_share_passes_or_fails(tmp_path, spef, share, passes):
+    log = tmp_path / "run.log"
+    log.write_text(f"r_mhz        =  {HAND_MHZ * share:.6e}\nr_div_ratio = failed\n")
+    result = run_compare(spef, log)
+    assert (result.returncode == 0) == passes, result.stdout + result.stderr
+    assert f"Liberty sum {HAND_MHZ:.2f} MHz" in result.stdout
+    assert f"{100 * (share - 1):+.1f} %" in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read log"),
+    ("en_share = 1\n", "prints no r_mhz"),
+    ("r_mhz = failed\n", "line 1: r_mhz is not a frequency ('failed')"),
+    ("r_mhz = 1101.9 MHz\n", "r_mhz is not a frequency ('1101.9 MHz')"),
+    ("en_share = 1\nr_mhz = 0\n", "line 2: r_mhz is 0, not a frequency"),
+    ("r_mhz = 1101.9\nr_mhz = 1101.9\n", "line 2: r_mhz is printed again"),
+])
+def test_a_missing_or_garbled_bench_log_fails(tmp_path, spef, text, message):
+    log = tmp_path / "run.log"
+    if text is not None:
+        log.write_text(text)
+    result = run_compare(spef, log)
+    assert result.returncode == 1 and message in result.stderr, result.stderr
+    assert result.stdout == ""
+
+
+def test_a_ring_near_another_rings_sum_fails_in_either_order():
+    predicted = {"inv": 380.0, "nand2": 265.0}
+    assert ring_frequency.compare({"inv": 350.0, "nand2": 240.0}, predicted)[1]
+    lines, good = ring_frequency.compare({"inv": 240.0, "nand2": 350.0}, predicted)
+    assert not good and "sum of nand2" in lines[0] and "sum of inv" not in lines[0]
+    lines, good = ring_frequency.compare({"inv": 350.0, "nand2": 310.0}, predicted)
+    assert not good and "sum of inv" in lines[1] and "from its own sum" not in lines[1]
+
+
+def test_the_share_catches_a_factor_of_two():
+    assert ring_frequency.close(120.0, 100.0) and ring_frequency.close(80.0, 100.0)
+    assert not ring_frequency.close(120.1, 100.0) and not ring_frequency.close(79.9, 100.0)
+    assert not ring_frequency.close(200.0, 100.0) and not ring_frequency.close(50.0, 100.0)

@@ -88,7 +88,7 @@ def plane(slews, loads, base, per_ns, per_pf, cross):
 
 
 def inverter_result(cell="udm_inv_1", drive=1, corner="tt"):
-    """Figures of an inverter in the shape run.characterise() returns, with planar tables
+    """Figures of an inverter in the shape combinational.characterise() returns, with planar tables
     whose rise and fall differ."""
     slews = cells.SLEWS_NS
     loads = [round(drive * load, 7) for load in cells.UNIT_LOADS_PF]

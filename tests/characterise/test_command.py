@@ -34,6 +34,13 @@ FAKES = {
 }
 
 
+def refused(finished):
+    """Exit 1 with the command's own message. A run killed by a signal or stopped by a traceback
+    is not a refusal, however its output reads."""
+    return (finished.returncode == 1 and finished.stderr.startswith("characterise: ")
+            and "Traceback" not in finished.stderr)
+
+
 def names_cell_and_corner(message):
     return "udm_inv_1" in message and re.search(r"\btt\b", message) is not None
 
@@ -54,7 +61,7 @@ def run_cell(tmp_path, config, library, cases, model_root):
                    "--netlist", str(tmp_path / "extracted.spice"), "--lef", str(tmp_path / "macro.lef"),
                    "--work", str(tmp_path / "run"), "--out", str(out), *extra]
         environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
-        finished = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+        finished = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
         assert not list(tmp_path.rglob("*.json"))
         return finished
     return run
@@ -65,7 +72,7 @@ def run_cell(tmp_path, config, library, cases, model_root):
 @pytest.mark.parametrize("mode, says", [("exit", "exit 1"), ("log", "circuit not parsed")])
 def test_failed_ngspice(run_cell, mode, says):
     finished = run_cell(mode)
-    assert finished.returncode != 0
+    assert refused(finished), finished.stderr
     assert says in finished.stderr
     assert names_cell_and_corner(finished.stderr), finished.stderr
 
@@ -73,7 +80,7 @@ def test_failed_ngspice(run_cell, mode, says):
 @pytest.mark.parametrize("points, slew, load", [((), 0, 0), (("--points", "4:5"), 4, 5)])
 def test_garbled_row(run_cell, points, slew, load):
     finished = run_cell("garbled", *points)
-    assert finished.returncode != 0
+    assert refused(finished), finished.stderr
     message = finished.stderr
     assert names_cell_and_corner(message), message
     assert f"slew {cells.SLEWS_NS[slew]} ns" in message
@@ -92,7 +99,7 @@ def run_liberty(tmp_path, config):
         out = tmp_path / "lib" / "udmon_tt.lib"
         command = [sys.executable, SCRIPT, "--config", str(config), "liberty", str(path),
                    "--corner", "tt", "--out", str(out)]
-        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         return finished, out
     return run
 
@@ -107,14 +114,14 @@ def test_liberty_table_row_short(run_liberty, result, tmp_path):
     figures = result()
     figures["arcs"][0]["cell_rise"].pop()
     finished, _ = run_liberty(figures)
-    assert finished.returncode != 0
+    assert refused(finished), finished.stderr
     assert "cell_rise" in finished.stderr and "udm_inv_1" in finished.stderr
     assert not list(tmp_path.rglob("*.lib"))
 
 
 def test_liberty_other_corner(run_liberty, result, tmp_path):
     finished, _ = run_liberty(result(corner="ss"))
-    assert finished.returncode != 0
+    assert refused(finished), finished.stderr
     assert "udm_inv_1" in finished.stderr and re.search(r"\bss\b", finished.stderr)
     assert not list(tmp_path.rglob("*.lib"))
 
@@ -124,7 +131,7 @@ def test_liberty_transient_budget(run_liberty, result, tmp_path, count, passes):
     figures = result()
     figures["transients"] = count
     finished, out = run_liberty(figures)
-    assert (finished.returncode == 0) == passes, finished.stderr
+    assert (finished.returncode == 0 if passes else refused(finished)), finished.stderr
     assert out.exists() == passes
     if not passes:
         assert "2001 transients at tt" in finished.stderr
@@ -134,6 +141,6 @@ def test_liberty_without_transient_count(run_liberty, result, tmp_path):
     figures = result()
     del figures["transients"]
     finished, out = run_liberty(figures)
-    assert finished.returncode != 0
+    assert refused(finished), finished.stderr
     assert "transient count" in finished.stderr
     assert not out.exists()

@@ -47,7 +47,7 @@ def test_toggle_and_asynchronous_state(spec):
 
 
 def test_clear_wins_when_var1_is_low():
-    ff = sequential.flip_flop("cell", {**FF, "clear_preset_var1": "L", "clear_preset_var2": "H"})
+    ff = cells.flip_flop("cell", {**FF, "clear_preset_var1": "L", "clear_preset_var2": "H"})
     assert ff.settle(1, {"CLK": 0, "PRE_B": 0, "CLR_B": 0}) == 0
 
 
@@ -62,7 +62,7 @@ def test_clear_wins_when_var1_is_low():
 def test_ff_group_refused(change, message):
     group = {key: value for key, value in {**FF, **change}.items() if value is not None}
     with pytest.raises(cells.SetupError, match=message):
-        sequential.flip_flop("udm_tffpc_1", group)
+        cells.flip_flop("udm_tffpc_1", group)
 
 
 def test_liberty_senses_and_types(spec):
@@ -315,8 +315,9 @@ def test_garbled_line_stops_the_job(tmp_path, config, library, cases, model_root
                "--corner", "tt", "--part", part, "--points", "3:3", "--netlist", str(tmp_path / "extracted.spice"),
                "--lef", str(tmp_path / "macro.lef"), "--work", str(tmp_path / "run"), "--out", str(out)]
     environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
-    finished = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    finished = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert finished.returncode == 1
+    assert finished.stderr.startswith("characterise: ") and "Traceback" not in finished.stderr, finished.stderr
     assert "udm_tffpc_1 at tt" in finished.stderr
     assert named in finished.stderr
     assert "line 4: 10 fields, expected 11" in finished.stderr

@@ -10,6 +10,7 @@ import cells  # noqa: E402
 import liberty  # noqa: E402
 import search  # noqa: E402
 import sequential  # noqa: E402
+from session import Session  # noqa: E402
 
 # the middle point of the constraint tables, searched again with a tenth of the time step and a
 # resolution ten times finer
@@ -36,7 +37,7 @@ def work(tmp_path_factory):
     corner = cells.corner("signoff/udmon.toml", "tt")
     deck_path = folder / "fine.sp"
     deck_path.write_text(sequential.deck(spec, corner, netlist))
-    with sequential.Session(deck_path, folder / "ngspice.log") as session:
+    with Session(deck_path, folder / "ngspice.log") as session:
         session.run(["set wr_singlescale", "set wr_vecnames", "option numdgt=10"])
         runner = sequential.Runner(spec, corner, folder, session)
         yield sequential.Characteriser(spec, corner, runner, STEP_SCALE)

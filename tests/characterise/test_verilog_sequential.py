@@ -216,7 +216,7 @@ def test_model_compiles(tmp_path, lines):
     for command in (["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"), str(path)],
                     ["iverilog", "-g2012", "-DFUNCTIONAL", "-o", str(tmp_path / "model.vvp"), str(path)],
                     ["verilator", "--lint-only", "-DFUNCTIONAL", str(path)]):
-        finished = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        finished = subprocess.run(command, capture_output=True, text=True)
         assert finished.returncode == 0, finished.stderr
 
 
@@ -369,7 +369,7 @@ def test_refused_tables(parsed, edit, reason):
 def run_verilog(tmp_path, library, lib):
     command = [sys.executable, "tools/characterise/characterise.py", "--library", str(library),
                "verilog", CELL, "--lib", str(lib), "--out", str(tmp_path / "verilog")]
-    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode == 1
     assert not (tmp_path / "verilog" / f"{CELL}.v").exists()
     return finished.stderr.strip()

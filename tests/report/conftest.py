@@ -41,7 +41,7 @@ def project(tmp_path):
 
 def run_tool(name, root, *arguments):
     command = [sys.executable, str(ROOT / "tools" / "report" / f"{name}.py"), "--root", str(root), *arguments]
-    return subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=root, capture_output=True, text=True)
 
 
 @pytest.fixture

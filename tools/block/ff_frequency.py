@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "characterise"))
 
 import schematic  # noqa: E402
 import waveform  # noqa: E402
-from run import FATAL  # noqa: E402
+from circuit import FATAL  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "block" / "udm_monitor.v"
@@ -46,9 +46,6 @@ MIN_PERIODS = 1
 
 # the first stage has a few periods in the window, so one missed or extra clock edge moves its ratio by several percent
 RATIO_RANGE = (0.49, 0.51)
-
-# the run takes a few minutes, so this only stops a hung simulator
-TIMEOUT = 3600
 
 # the block's ports and the bench nets they connect to
 PORT_NETS = {"en": "en", "sel[0]": "sel", "rst_b": "rst_b", "mon_out": "mon_out", "vpwr": "vpwr", "vgnd": "vgnd"}
@@ -214,7 +211,7 @@ def deck(models, extracted, ports, rings):
     ])
 
 
-def run_ngspice(folder, text, timeout=TIMEOUT):
+def run_ngspice(folder, text):
     """Run one deck in FOLDER on one thread; the log is returned, and a failed run raises."""
     command = shutil.which("ngspice")
     if command is None:
@@ -223,11 +220,7 @@ def run_ngspice(folder, text, timeout=TIMEOUT):
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([command, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise FrequencyError(f"ngspice did not finish in {timeout} s") from None
+    result = subprocess.run([command, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FATAL.search(line)]

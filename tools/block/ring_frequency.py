@@ -8,7 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "characterise"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "report"))
 
+import figures  # noqa: E402
 import liberty  # noqa: E402
 import tables  # noqa: E402
 import schematic  # noqa: E402
@@ -17,6 +19,10 @@ ITERATIONS = 50
 SLEW_TOLERANCE_NS = 1e-6
 START_SLEW_NS = 0.08
 CAPACITANCE_UNITS = {"PF": 1.0, "FF": 1e-3}
+
+# the Liberty sum drives each stage with a straight ramp into a fixed capacitor, while a ring stage
+# sees its neighbour's waveform and gate; the routed rings ran 7 to 12 % under the sum at tt and ss
+SHARE = 0.2
 
 
 class RingError(ValueError):
@@ -184,21 +190,81 @@ def predict(netlist, liberty_paths, spef, prefixes):
     return out
 
 
+# against a bench
+
+def bench_frequencies(log, prefixes):
+    """Each ring's frequency in MHz as a bench's log prints it, PREFIX_mhz. Other figures of the log
+    are not read, because a bench may print a failed measure that it is allowed to miss."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise RingError(f"cannot read log {log}: {error.strerror}") from None
+    wanted = {f"{prefix}_mhz": prefix for prefix in prefixes}
+    out = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = figures.ASSIGNMENT.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, rest = match.groups()
+        value = figures.VALUE.match(rest)
+        if not value or not figures.ANNOTATIONS.match(value.group(2).strip()):
+            raise RingError(f"{log}, line {number}: {name} is not a frequency ({rest!r})")
+        if wanted[name] in out:
+            raise RingError(f"{log}, line {number}: {name} is printed again")
+        megahertz = float(value.group(1))
+        if not megahertz > 0 or megahertz == float("inf"):
+            raise RingError(f"{log}, line {number}: {name} is {megahertz:g}, not a frequency")
+        out[wanted[name]] = megahertz
+    missing = [name for name, prefix in wanted.items() if prefix not in out]
+    if missing:
+        raise RingError(f"{log} prints no {missing[0]}")
+    return out
+
+
+def close(bench, prediction, share=SHARE):
+    return abs(bench / prediction - 1) <= share
+
+
+def compare(bench, predicted, share=SHARE):
+    """One line for each ring, and whether every ring lies within SHARE of its own Liberty sum and
+    outside SHARE of every other ring's, so that two rings' figures swapped are caught."""
+    lines, good = [], True
+    for prefix, prediction in predicted.items():
+        measured = bench[prefix]
+        line = (f"{prefix}: bench {measured:.2f} MHz, Liberty sum {prediction:.2f} MHz, "
+                f"{100 * (measured / prediction - 1):+.1f} %")
+        if not close(measured, prediction, share):
+            line += f", more than {100 * share:g} % from its own sum"
+            good = False
+        for other, elsewhere in predicted.items():
+            if other != prefix and close(measured, elsewhere, share):
+                line += f", within {100 * share:g} % of the sum of {other}"
+                good = False
+        lines.append(line)
+    return lines, good
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("--liberty", nargs="+", required=True)
     parser.add_argument("--spef", required=True)
     parser.add_argument("--ring", nargs="+", required=True, help="net prefix of each ring")
+    parser.add_argument("--bench-log", help="a bench's log that prints PREFIX_mhz of each ring, to compare")
     args = parser.parse_args()
     try:
         found = predict(args.netlist, args.liberty, args.spef, args.ring)
+        bench = bench_frequencies(args.bench_log, args.ring) if args.bench_log else None
     except (RingError, liberty.LibertyError, schematic.NetlistError, ValueError) as error:
         print(f"ring_frequency: {error}", file=sys.stderr)
         return 1
-    for prefix, megahertz in found.items():
-        print(f"{prefix}_mhz = {megahertz:.2f}")
-    return 0
+    if bench is None:
+        for prefix, megahertz in found.items():
+            print(f"{prefix}_mhz = {megahertz:.2f}")
+        return 0
+    lines, good = compare(bench, found)
+    print("\n".join(lines))
+    return 0 if good else 1
 
 
 if __name__ == "__main__":

@@ -48,6 +48,37 @@ class Arc:
 
 
 @dataclass
+class FlipFlop:
+    """A Liberty ff group: a rising clock, a next state of the state variables, and a clear and a
+    preset pin, each active low or high."""
+    clock: str
+    next_state: str
+    clear: str
+    clear_active: int
+    preset: str
+    preset_active: int
+    both: str  # value of the first state variable with clear and preset asserted: H or L
+    state: tuple = ("IQ", "IQN")
+
+    def next(self, q):
+        name = self.next_state.lstrip("!")
+        value = {self.state[0]: q, self.state[1]: 1 - q}[name]
+        return 1 - value if self.next_state.startswith("!") else value
+
+    def settle(self, q, levels):
+        """State after the asynchronous pins take levels, from state q."""
+        clear = levels[self.clear] == self.clear_active
+        preset = levels[self.preset] == self.preset_active
+        if clear and preset:
+            return 1 if self.both == "H" else 0
+        if preset:
+            return 1
+        if clear:
+            return 0
+        return q
+
+
+@dataclass
 class CellSpec:
     name: str
     drive: float
@@ -55,7 +86,7 @@ class CellSpec:
     ports: list = field(default_factory=list)  # subcircuit order
     area: float = 0.0
     ff_group: dict = None  # Liberty ff group of a flip-flop, as written in the library table
-    ff: object = None
+    ff: FlipFlop = None
 
     @property
     def sequential(self):
@@ -139,6 +170,45 @@ def model_library(process):
     return path
 
 
+def control(text, what, cell):
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", text or "")
+    if not match:
+        raise SetupError(f"{cell}: the ff group's {what} {text!r} is not a pin or its inverse")
+    return match.group(2), 0 if match.group(1) else 1
+
+
+def flip_flop(cell, group):
+    try:
+        state = tuple(group.get("state", ["IQ", "IQN"]))
+        clock = group["clocked_on"]
+        next_state = group["next_state"]
+        clear, clear_active = control(group.get("clear"), "clear", cell)
+        preset, preset_active = control(group.get("preset"), "preset", cell)
+        both = group.get("clear_preset_var1", "")
+        other = group.get("clear_preset_var2", "")
+    except KeyError as missing:
+        raise SetupError(f"{cell}: the ff group has no {missing.args[0]}") from None
+    if len(state) != 2:
+        raise SetupError(f"{cell}: the ff group names {len(state)} state variables, not 2")
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", clock):
+        raise SetupError(f"{cell}: clocked_on {clock!r} is not a pin")
+    if next_state.lstrip("!") not in state:
+        raise SetupError(f"{cell}: next_state {next_state!r} is not a state variable; "
+                         "the characteriser takes toggling flip-flops only")
+    if {both, other} != {"H", "L"}:
+        raise SetupError(f"{cell}: clear_preset_var1 and var2 must be H and L, not {both!r} and {other!r}")
+    return FlipFlop(clock, next_state, clear, clear_active, preset, preset_active, both, state)
+
+
+def output_level(spec, output, q):
+    text = spec.functions[output].strip()
+    name = text.lstrip("!")
+    value = {spec.ff.state[0]: q, spec.ff.state[1]: 1 - q}.get(name)
+    if value is None:
+        raise SetupError(f"{spec.name}: function {text!r} of {output} is not a state variable")
+    return 1 - value if text.startswith("!") else value
+
+
 def cell_spec(library_path, name):
     try:
         table = tomllib.loads(Path(library_path).read_text())
@@ -159,10 +229,8 @@ def cell_spec(library_path, name):
             raise SetupError(f"cell {name}, output {output}: {error}") from None
     spec = CellSpec(name, drive, functions)
     if "ff" in entry:
-        import sequential
-
         spec.ff_group = dict(entry["ff"])
-        spec.ff = sequential.flip_flop(name, spec.ff_group)
+        spec.ff = flip_flop(name, spec.ff_group)
     return spec
 
 

@@ -8,8 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import cells  # noqa: E402
+import circuit  # noqa: E402
+import combinational  # noqa: E402
 import liberty  # noqa: E402
-import run  # noqa: E402
 import sequential  # noqa: E402
 import verilog  # noqa: E402
 
@@ -42,7 +43,7 @@ def cell_command(arguments):
     elif arguments.part:
         raise cells.SetupError(f"{spec.name} is combinational and has no parts")
     else:
-        result = run.characterise(spec, corner, netlist, folder, arguments.step_scale, arguments.points)
+        result = combinational.characterise(spec, corner, netlist, folder, arguments.step_scale, arguments.points)
     out = Path(arguments.out or f"build/characterise/{corner.name}/{spec.name}{part}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
@@ -59,15 +60,16 @@ def liberty_command(arguments):
         try:
             results.append(json.loads(Path(path).read_text()))
         except (OSError, json.JSONDecodeError) as error:
-            raise run.CharacteriseError(f"cannot read {path}: {error}") from None
+            raise circuit.CharacteriseError(f"cannot read {path}: {error}") from None
     results = liberty.merge(results)
     text = liberty.library(arguments.name, corner, results)
     try:
         total = sum(int(result["transients"]) for result in results)
     except (KeyError, TypeError, ValueError):
-        raise run.CharacteriseError("a cell's figures lack their transient count") from None
+        raise circuit.CharacteriseError("a cell's figures lack their transient count") from None
     if total > MOST_TRANSIENTS:
-        raise run.CharacteriseError(f"{total} transients at {corner.name}, over the budget of {MOST_TRANSIENTS} a corner")
+        raise circuit.CharacteriseError(f"{total} transients at {corner.name}, "
+                                        f"over the budget of {MOST_TRANSIENTS} a corner")
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -120,7 +122,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.handler(arguments)
-    except (cells.SetupError, run.CharacteriseError, liberty.LibertyError, verilog.VerilogError) as error:
+    except (cells.SetupError, circuit.CharacteriseError, liberty.LibertyError, verilog.VerilogError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

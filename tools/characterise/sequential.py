@@ -1,4 +1,3 @@
-import re
 import shutil
 import time
 from dataclasses import dataclass, field
@@ -10,7 +9,7 @@ import cells
 import search
 import tables
 import waveform
-from run import START, SETTLED_SHARE, LEAKAGE_GMIN, CharacteriseError, circuit, identity, number
+from circuit import START, SETTLED_SHARE, LEAKAGE_GMIN, CharacteriseError, circuit, identity, number
 from session import Session
 
 # a flip-flop's output settles within its own delay plus five time constants of this resistance
@@ -37,76 +36,6 @@ MOST_STEPS = 24
 # every source is a piecewise-linear wave of this many points, so that alter keeps its length
 WAVE_POINTS = 16
 SUPPLY_CURRENTS = ("i(vsup_vpwr)", "i(vsup_vpb)")
-
-
-@dataclass
-class FlipFlop:
-    """A Liberty ff group: a rising clock, a next state of the state variables, and a clear and a
-    preset pin, each active low or high."""
-    clock: str
-    next_state: str
-    clear: str
-    clear_active: int
-    preset: str
-    preset_active: int
-    both: str  # value of the first state variable with clear and preset asserted: H or L
-    state: tuple = ("IQ", "IQN")
-
-    def next(self, q):
-        name = self.next_state.lstrip("!")
-        value = {self.state[0]: q, self.state[1]: 1 - q}[name]
-        return 1 - value if self.next_state.startswith("!") else value
-
-    def settle(self, q, levels):
-        """State after the asynchronous pins take levels, from state q."""
-        clear = levels[self.clear] == self.clear_active
-        preset = levels[self.preset] == self.preset_active
-        if clear and preset:
-            return 1 if self.both == "H" else 0
-        if preset:
-            return 1
-        if clear:
-            return 0
-        return q
-
-
-def control(text, what, cell):
-    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", text or "")
-    if not match:
-        raise cells.SetupError(f"{cell}: the ff group's {what} {text!r} is not a pin or its inverse")
-    return match.group(2), 0 if match.group(1) else 1
-
-
-def flip_flop(cell, group):
-    try:
-        state = tuple(group.get("state", ["IQ", "IQN"]))
-        clock = group["clocked_on"]
-        next_state = group["next_state"]
-        clear, clear_active = control(group.get("clear"), "clear", cell)
-        preset, preset_active = control(group.get("preset"), "preset", cell)
-        both = group.get("clear_preset_var1", "")
-        other = group.get("clear_preset_var2", "")
-    except KeyError as missing:
-        raise cells.SetupError(f"{cell}: the ff group has no {missing.args[0]}") from None
-    if len(state) != 2:
-        raise cells.SetupError(f"{cell}: the ff group names {len(state)} state variables, not 2")
-    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", clock):
-        raise cells.SetupError(f"{cell}: clocked_on {clock!r} is not a pin")
-    if next_state.lstrip("!") not in state:
-        raise cells.SetupError(f"{cell}: next_state {next_state!r} is not a state variable; "
-                               "the characteriser takes toggling flip-flops only")
-    if {both, other} != {"H", "L"}:
-        raise cells.SetupError(f"{cell}: clear_preset_var1 and var2 must be H and L, not {both!r} and {other!r}")
-    return FlipFlop(clock, next_state, clear, clear_active, preset, preset_active, both, state)
-
-
-def output_level(spec, output, q):
-    text = spec.functions[output].strip()
-    name = text.lstrip("!")
-    value = {spec.ff.state[0]: q, spec.ff.state[1]: 1 - q}.get(name)
-    if value is None:
-        raise cells.SetupError(f"{spec.name}: function {text!r} of {output} is not a state variable")
-    return 1 - value if text.startswith("!") else value
 
 
 @dataclass
@@ -271,7 +200,7 @@ def input_charge(t, columns, pin, event):
 
 def check_settled(spec, corner, t, columns, event, share=SETTLED_SHARE):
     for output in spec.outputs:
-        level = output_level(spec, output, event.q_after) * corner.vdd
+        level = cells.output_level(spec, output, event.q_after) * corner.vdd
         waveform.settled(t, columns[f"v({output.lower()})"], level, share * corner.vdd, event.end)
 
 
@@ -282,8 +211,8 @@ def output_edges(spec, corner, t, columns, event):
     middle = waveform.crossing(t, pin, 0.5 * vdd, "rise" if event.rising else "fall", event.begin, event.end)
     out = {}
     for output in spec.outputs:
-        before = output_level(spec, output, event.q_before)
-        after = output_level(spec, output, event.q_after)
+        before = cells.output_level(spec, output, event.q_before)
+        after = cells.output_level(spec, output, event.q_after)
         if before == after:
             continue
         direction = "rise" if after else "fall"
@@ -299,8 +228,8 @@ def event_energy(spec, corner, t, columns, event, load_pf, own_pj=0.0):
     energy = supplies_energy(t, columns, event.begin, event.end, vdd) * 1e12 - own_pj
     switching = 0
     for output in spec.outputs:
-        before = output_level(spec, output, event.q_before)
-        after = output_level(spec, output, event.q_after)
+        before = cells.output_level(spec, output, event.q_before)
+        after = cells.output_level(spec, output, event.q_after)
         if after != before:
             switching += 1
             if after:
@@ -437,7 +366,7 @@ class Characteriser:
         t, columns = self.runner.run(trial)
         try:
             for output in self.spec.outputs:
-                level = output_level(self.spec, output, trial.q_end) * self.corner.vdd
+                level = cells.output_level(self.spec, output, trial.q_end) * self.corner.vdd
                 reached = float(np.interp(trial.stop, t, columns[f"v({output.lower()})"]))
                 if abs(reached - level) > LEVEL_SHARE * self.corner.vdd:
                     return False
@@ -650,7 +579,7 @@ def async_kind(spec, pin, output):
     """Liberty timing type and sense of a clear or preset arc to an output."""
     ff = spec.ff
     sets_state = pin == ff.preset
-    follows = output_level(spec, output, 1) == 1
+    follows = cells.output_level(spec, output, 1) == 1
     kind = "preset" if sets_state == follows else "clear"
     asserting_rises = kind == "preset"
     active = ff.preset_active if pin == ff.preset else ff.clear_active
@@ -733,7 +662,7 @@ def leakage_part(work):
         ends = [event.begin for event in trial.events] + [trial.stop]
         for levels, at in zip(holds, ends):
             when = "&".join([pin if levels[pin] else "!" + pin for pin in spec.inputs] +
-                            [output if output_level(spec, output, levels["q"]) else "!" + output
+                            [output if cells.output_level(spec, output, levels["q"]) else "!" + output
                              for output in spec.outputs])
             power = sum(corner.vdd * -float(np.interp(at - 1e-12, t, columns[name])) for name in SUPPLY_CURRENTS)
             out.append({"when": when, "value": power * 1e9})

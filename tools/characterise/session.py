@@ -4,7 +4,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from run import FATAL, CharacteriseError
+from circuit import FATAL, CharacteriseError
 
 
 class Session:

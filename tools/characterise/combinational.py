@@ -1,7 +1,4 @@
-import os
-import re
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,21 +9,11 @@ import boolean
 import cells
 import tables
 import waveform
+from circuit import LEAKAGE_GMIN, SETTLED_SHARE, START, CharacteriseError, circuit, identity, ngspice, number
 
-# transient settings; the window estimate assumes at most this output resistance per unit of drive
-OPTIONS = "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
+# the window estimate assumes at most this output resistance per unit of drive
 UNIT_RESISTANCE = 40e3
 SETTLE_CONSTANTS = 5
-START = 50e-12
-SETTLED_SHARE = 0.01
-
-# leakage is solved with a small gmin, because the default 1e-12 S across each junction
-# adds picoamperes that no device draws
-LEAKAGE_GMIN = 1e-15
-
-
-class CharacteriseError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -65,30 +52,6 @@ def window(slew_ns, load_pf, drive, step_scale=1.0):
     # whole femtoseconds, so that the deck and the measurement use the same times
     return {name: round(value * 1e15) * 1e-15 for name, value in
             (("ramp", ramp), ("fall", fall), ("stop", stop), ("step", step))}
-
-
-def number(value):
-    return f"{value:.10g}"
-
-
-def circuit(spec, corner, netlist, source, title=""):
-    """The cell with its models, supplies, an input source of each pin and a load on each output."""
-    vdd = corner.vdd
-    lines = [
-        f"* {spec.name} at {corner.name}, {number(vdd)} V, {number(corner.temp)} C{title}",
-        f".lib {cells.model_library(corner.process)} {corner.process}",
-        f".include {Path(netlist).resolve()}",
-        f".temp {number(corner.temp)}",
-        f".option {OPTIONS}",
-        "xdut " + " ".join(port.lower() for port in spec.ports) + f" {spec.name}",
-    ]
-    for port, level in cells.SUPPLIES.items():
-        lines.append(f"vsup_{port.lower()} {port.lower()} 0 {number(vdd) if level == 'vdd' else '0'}")
-    for pin in spec.inputs:
-        lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {source}")
-    for output in spec.outputs:
-        lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(spec.loads[0] * 1e-12)}")
-    return lines
 
 
 def deck(spec, corner, netlist, chosen, step_scale=1.0):
@@ -139,28 +102,6 @@ def supply_vectors():
 
 def vectors(spec, arc):
     return [f"v({arc.pin.lower()})", f"v({arc.output.lower()})"] + supply_vectors() + [f"i(vin_{arc.pin.lower()})"]
-
-
-FATAL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|"
-                   r"could not find|unknown subckt|no such vector|cannot open", re.IGNORECASE)
-
-
-def ngspice(deck_path, log_path):
-    command = shutil.which("ngspice")
-    if command is None:
-        raise CharacteriseError("ngspice is not on PATH")
-    # ngspice sets two OpenMP threads of its own unless num_threads says otherwise, and two
-    # such jobs on two cores then run about twenty times slower than one thread each
-    (deck_path.parent / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        result = subprocess.run([command, "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = Path(log_path).read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit {result.returncode}"
-        raise CharacteriseError(f"ngspice failed ({detail}); log {log_path}")
 
 
 def measure(spec, arc, side, point, corner, data_path, step_scale=1.0):
@@ -223,20 +164,6 @@ def leakage(spec, corner, folder):
         power = sum(corner.vdd * -float(columns[name][0]) for name in names) * 1e9
         out.append({"when": boolean.when(state), "value": power})
     return out
-
-
-def identity(spec, corner):
-    """The cell, corner and grid that head every cell's figures."""
-    return {
-        "cell": spec.name,
-        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
-        "area": spec.area,
-        "drive": spec.drive,
-        "functions": spec.functions,
-        "inputs": spec.inputs,
-        "slews": cells.SLEWS_NS,
-        "loads": spec.loads,
-    }
 
 
 def characterise(spec, corner, netlist, folder, step_scale=1.0, only=None):

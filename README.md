@@ -9,10 +9,10 @@ Each cell is described once, in C++17, and the project's geometry core turns the
 | command | what it does |
 |---|---|
 | `make` | builds udmgen with CMake, writes the views of every cell, extracts them with `signoff extract`, characterises them, places and routes the monitor block, judges its mon_out sources in the project's own ff run, runs `signoff run signoff/udmon.toml` and then the project's area check and the comparison of doc/cells.rst with the run |
-| `make check` | the same views, characterisation, block and ff run, then the unit tests under CTest, then the same sign-off run and reports |
+| `make check` | the same views, characterisation, block and ff run, then the unit tests under CTest, then the same sign-off run and reports, then the tests that read that run's figures |
 | `bash .ci/run` | on a fresh machine, installs what is missing, runs `make check` and prints the time of each stage against its budget |
 
-The targets `views`, `extract`, `characterise`, `block`, `ff`, `signoff`, `report`, `test` and `clean` run single steps, and `make doc` writes doc/cells.rst from a fresh sign-off run. The cells to build are set by `CELLS` in the Makefile, the flip-flops among them by `SEQUENTIAL` and the corners by `CORNERS`. Characterisation runs one ngspice job per combinational cell and corner and two per flip-flop and corner, the flip-flops' first, as many at once as there are cores, and prints the transient count and time of each job.
+The targets `views`, `extract`, `characterise`, `block`, `ff`, `signoff`, `report`, `test`, `test-after-signoff` and `clean` run single steps, and `make doc` writes doc/cells.rst from a fresh sign-off run. The cells to build are set by `CELLS` in the Makefile, the flip-flops among them by `SEQUENTIAL` and the corners by `CORNERS`. Characterisation runs one ngspice job per combinational cell and corner and two per flip-flop and corner, the flip-flops' first, as many at once as there are cores, and prints the transient count and time of each job. No test or tool stops a run after a number of seconds, because the machines are shared and a slow run is not a wrong one. Each run is bounded by its work instead (simulated time, transients, bisection steps and iterations), and a hung process is left to CI's own limit.
 
 The LEF in lef/, the Liberty in lib/ and the Verilog models in cells/ are committed, and the sign-off run requires each to equal the one just built. After a change that moves them, `make update` copies the built files over the committed ones.
 
