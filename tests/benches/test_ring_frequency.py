@@ -3,9 +3,9 @@ import subprocess
 import sys
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, SIGNOFF
 
-SIGNOFF = ROOT / "build" / "signoff" / "udmon" / "spec" / "monitor"
+MONITOR = SIGNOFF / "monitor"
 TOOL = ROOT / "tools" / "block" / "ring_frequency.py"
 NETLIST = ROOT / "block" / "udm_monitor.v"
 SPEF = ROOT / "build" / "block" / "udm_monitor.spef"
@@ -21,14 +21,14 @@ def compare(corner, log):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_the_signoff_run_rings_lie_at_the_liberty_sum(corner):
-    result = compare(corner, SIGNOFF / corner / "run.log")
+    result = compare(corner, MONITOR / corner / "run.log")
     print(f"{corner}:\n{result.stdout}{result.stderr}")
     assert result.returncode == 0, result.stdout + result.stderr
     assert all(f"{ring}: bench " in result.stdout for ring in RINGS)
 
 
 def test_the_rings_swapped_in_a_copy_of_the_signoff_log_fail(tmp_path):
-    text = (SIGNOFF / "tt" / "run.log").read_text()
+    text = (MONITOR / "tt" / "run.log").read_text()
     names = [f"{ring}_mhz" for ring in RINGS]
     assert all(len(re.findall(rf"^{name}\s*=", text, re.M)) == 1 for name in names), "a ring is not printed once"
     swapped = text.replace(names[0], "held_mhz").replace(names[1], names[0]).replace("held_mhz", names[1])

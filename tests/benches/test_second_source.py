@@ -1,5 +1,5 @@
 import pytest
-from conftest import ROOT, run_bench
+from conftest import ROOT, signoff_figures
 
 import liberty
 import tables
@@ -45,12 +45,12 @@ def delay_at_measurement_point(cell, related, edge):
 
 @pytest.fixture(scope="module")
 def inverter():
-    return run_bench("compare_udm_inv_1", "tt")
+    return signoff_figures("compare_udm_inv_1", "tt")
 
 
 @pytest.fixture(scope="module")
 def nand():
-    return run_bench("compare_udm_nand2_1", "tt")
+    return signoff_figures("compare_udm_nand2_1", "tt")
 
 
 def test_energy_is_the_load_and_input_charged_once_a_cycle(inverter):

@@ -1,5 +1,5 @@
 import pytest
-from conftest import run_bench
+from conftest import signoff_figures
 
 # input B of udm_nand2_1 is the worse at tt and input A at ss, so the two corners hold
 # the two orders of the inputs for imbalance
@@ -8,7 +8,7 @@ WORSE = {"tt": "b", "ss": "a"}
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def balance(request):
-    return request.param, run_bench("balance_udm_nand2_1", request.param)
+    return request.param, signoff_figures("balance_udm_nand2_1", request.param)
 
 
 def test_imbalance_is_that_of_the_worse_input(balance):
