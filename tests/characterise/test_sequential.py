@@ -160,7 +160,10 @@ class FakeWork:
                             "capacitance": 0.002})
         return out
 
-    def find(self, make, guess, width, lowest, highest, what):
+    def settled_delays(self, pin, high, side, slew):
+        return {"Q": 0.3, "Q_N": 0.3}
+
+    def find(self, make, guess, width, lowest, highest, what, settled=None, limit=None):
         clock = int(re.search(r"(?:CLK=|state )(\d)", what).group(1)) if "pulse" in what else 0
         pin = what.split(" pulse of ")[1].split()[0] if "pulse" in what else what.split()[2].rstrip(",")
         value = self.widths.get((pin, clock), 0.1e-9)
@@ -257,6 +260,22 @@ def test_liberty_of_a_flip_flop(spec, tmp_path):
     assert types["CLK"].attributes["timing_type"] == "rising_edge"
     assert types["PRE_B"].attributes["timing_type"] == "preset"
     assert types["CLR_B"].find("cell_fall") and not types["CLR_B"].find("cell_rise")
+
+
+def test_pulse_widths_carry_their_degradation(spec, tmp_path):
+    path = tmp_path / "udmon_tt.lib"
+    text = liberty.library("udmon", TT, liberty.merge(flip_flop_result(spec)))
+    path.write_text(text)
+    assert "    define (violation_delay_degrade_pct, timing, float);\n" in text
+    [cell] = liberty.read(path).find("cell", "udm_tffpc_1")
+    for pin in ("CLK", "PRE_B", "CLR_B"):
+        [group] = cell.find("pin", pin)
+        for timing in group.find("timing"):
+            degrade = timing.attributes.get("violation_delay_degrade_pct")
+            if timing.attributes["timing_type"] == "min_pulse_width":
+                assert float(degrade) == sequential.DEGRADE_PCT
+            else:
+                assert degrade is None
 
 
 def test_missing_part_is_refused(spec):

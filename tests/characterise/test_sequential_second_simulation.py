@@ -57,8 +57,9 @@ def constraint(cell, pin, kind, key):
     return [liberty.numbers(line) for line in values]
 
 
-def fine_edge(work, make, guess):
-    found = search.edge(lambda value: work.judge(make(value)), guess, 20e-12, -3e-9, 3e-9, ABSOLUTE, RELATIVE, 40)
+def fine_edge(work, make, guess, settled=None):
+    found = search.edge(lambda value: work.judge(make(value), settled), guess, 20e-12, -3e-9, 3e-9, ABSOLUTE,
+                        RELATIVE, 40)
     return found.passing * 1e9
 
 
@@ -79,8 +80,10 @@ def test_clock_low_pulse(work, cell):
     [timing] = group.find("timing")
     table = liberty.numbers(timing.find("fall_constraint")[0].complex["values"][0][0])[SLEW_INDEX]
     high = liberty.numbers(timing.find("rise_constraint")[0].complex["values"][0][0])[SLEW_INDEX]
-    # the table takes the wider of the pulses that toggle a stored 0 and a stored 1
-    states = [fine_edge(work, lambda width: work.width_trial("CLK", False, state, slew, width), table * 1e-9)
+    # the table takes the wider of the pulses that toggle a stored 0 and a stored 1, each between high
+    # phases of the table's high width
+    states = [fine_edge(work, lambda width: work.width_trial("CLK", False, state, slew, width, high * 1e-9), table * 1e-9,
+                        work.settled_delays("CLK", False, state, slew))
               for state in (0, 1)]
     fine = max(states)
     print(f"CLK low pulse at tt, {slew} ns: table {table:.4f} ns, finer search {states[0]:.4f} ns from state 0 "

@@ -1,6 +1,7 @@
 import re
 
 import boolean
+from sequential import DEGRADE_PCT
 
 GENERATOR = "tools/characterise/characterise.py liberty"
 SUPPLY_PINS = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
@@ -143,6 +144,7 @@ def sequential_group(result, corner):
             lines += ["            timing () {", f'                related_pin : "{item["related"]}";',
                       f'                timing_type : "{item["type"]}";']
             if item["type"] == "min_pulse_width":
+                lines.append(f"                violation_delay_degrade_pct : {figure(DEGRADE_PCT)};")
                 for key in ("rise_constraint", "fall_constraint"):
                     if key in item:
                         lines += one_dimension(key, "width_3", item["index_1"], item[key], 16)
@@ -291,6 +293,7 @@ def library(name, corner, results):
         "    slew_upper_threshold_pct_rise : 80;",
         "    slew_upper_threshold_pct_fall : 80;",
         "    slew_derate_from_library : 1;",
+        "    define (violation_delay_degrade_pct, timing, float);",
         f"    default_max_transition : {figure(slews[-1])};",
     ]
     for pin, _, _ in SUPPLY_PINS:

@@ -29,6 +29,13 @@ FAST_SLEW_NS = cells.SLEWS_NS[0]
 CONSTRAINT_SLEWS = (0, 3, 6)
 CONSTRAINT_LOAD = cells.CAPACITANCE_POINT[1]
 LEVEL_SHARE = 0.1
+# a pulse also passes only while every output's delay is at most this much longer than after a
+# long pulse, which is 1 % inside the limit of 5 % so that the limit holds between the table's slews
+DEGRADE_PCT = 4
+# the clock's high pulse alone may push a delay out by half as much, because the low pulse is judged
+# in the fastest clock that both widths allow, whose delays carry the push-out of both
+HIGH_DEGRADE_PCT = DEGRADE_PCT / 2
+LONG_PULSE = 5e-9
 ABSOLUTE_RESOLUTION = 0.5e-12
 RELATIVE_RESOLUTION = 0.1
 MOST_STEPS = 24
@@ -198,6 +205,21 @@ def input_charge(t, columns, pin, event):
     return charge if event.rising else -charge
 
 
+def last_crossing(t, value, level, direction, after, before):
+    """Last pass of a level in one direction within a window, so that an output that crosses
+    and turns back is timed by its final move."""
+    found = waveform.crossing(t, value, level, direction, after, before)
+    while True:
+        try:
+            found = waveform.crossing(t, value, level, direction, np.nextafter(found, np.inf), before)
+        except waveform.MeasureError:
+            return found
+
+
+def longest(slew_ns):
+    return LONG_PULSE + 2 * ramp_of(slew_ns)
+
+
 def check_settled(spec, corner, t, columns, event, share=SETTLED_SHARE):
     for output in spec.outputs:
         level = cells.output_level(spec, output, event.q_after) * corner.vdd
@@ -362,8 +384,18 @@ class Characteriser:
 
     # constraints
 
-    def judge(self, trial):
+    def judge(self, trial, settled=None, limit=DEGRADE_PCT):
+        """Every output ends within LEVEL_SHARE of its rail and, given the settled delays, no
+        output's delay exceeds its settled delay by more than limit, in %."""
         t, columns = self.runner.run(trial)
+        if not self.reached(trial, t, columns):
+            return False
+        if settled is None:
+            return True
+        delays = self.pulse_delays(trial, t, columns)
+        return all(delays[output] <= settled[output] * (1 + limit / 100) for output in delays)
+
+    def reached(self, trial, t, columns):
         try:
             for output in self.spec.outputs:
                 level = cells.output_level(self.spec, output, trial.q_end) * self.corner.vdd
@@ -373,6 +405,46 @@ class Characteriser:
         except KeyError as error:
             raise CharacteriseError(f"{self.runner.where(trial)}: no wave {error}") from None
         return True
+
+    def pulse_delays(self, trial, t, columns):
+        """Delay in ns from the timed edge of a pulse to the last half-supply crossing of every
+        output that moves."""
+        if len(trial.events) != 1:
+            raise CharacteriseError(f"{self.runner.where(trial)}: no timed edge")
+        event = trial.events[0]
+        half = 0.5 * self.corner.vdd
+        out = {}
+        signal = event.pin
+        try:
+            middle = waveform.crossing(t, columns[f"v({signal.lower()})"], half, "rise" if event.rising else "fall",
+                                       event.begin, event.end)
+            for output in self.spec.outputs:
+                before = cells.output_level(self.spec, output, event.q_before)
+                after = cells.output_level(self.spec, output, event.q_after)
+                if before == after:
+                    continue
+                signal = output
+                found = last_crossing(t, columns[f"v({output.lower()})"], half, "rise" if after else "fall",
+                                      event.begin, event.end)
+                out[output] = (found - middle) * 1e9
+        except KeyError as error:
+            raise CharacteriseError(f"{self.runner.where(trial)}: no wave {error}") from None
+        except waveform.MeasureError as error:
+            raise CharacteriseError(f"{self.runner.where(trial)}: {signal} {error}") from None
+        return out
+
+    def settled_delays(self, pin, high, side, slew):
+        """Delays of a long pulse, the reference of the pulse width's search."""
+        trial = self.width_trial(pin, high, side, slew, longest(slew))
+        trial.name = "long " + trial.name
+        t, columns = self.runner.run(trial)
+        if not self.reached(trial, t, columns):
+            raise CharacteriseError(f"{self.runner.where(trial)}: the outputs do not reach their new levels")
+        delays = self.pulse_delays(trial, t, columns)
+        if not delays or min(delays.values()) <= 0:
+            raise CharacteriseError(f"{self.runner.where(trial)}: no positive delay to judge a pulse against "
+                                    f"({', '.join(f'{output} {delay:.4g} ns' for output, delay in delays.items())})")
+        return delays
 
     def recovery_trial(self, pin, kind, clock_slew, pin_slew, offset):
         """The pin is released offset before the rising clock (recovery) or offset after it
@@ -398,14 +470,20 @@ class Characteriser:
                       step_of(self.spec, load, self.step_scale), [], q_end)
         return trial
 
-    def width_trial(self, pin, high, side, slew, width):
+    def width_trial(self, pin, high, side, slew, width, high_width=None):
         """A pulse of the pin, high or low, of the given width between its 50 % crossings; a pulse
         narrower than its ramp is a triangle with the same slopes. side is the state that a clock
-        pulse toggles, or the clock's level under a clear or preset pulse."""
+        pulse toggles, or the clock's level under a clear or preset pulse. The trial's one event is
+        the edge that the delays are timed from: the rising clock edge, which ends a low pulse and
+        starts a high one, or the leading edge of a clear or preset pulse. A low clock pulse with
+        high_width stands in the fastest clock that both widths allow: a rising edge that toggles the
+        flip-flop into side, high_width, the pulse, the timed rising edge and high_width again."""
         ff = self.ff
         ramp = ramp_of(slew)
         load = self.spec.loads[CONSTRAINT_LOAD]
         clock = side
+        if pin == ff.clock and not high and high_width is not None:
+            return self.clock_trial(side, slew, width, high_width)
         if pin == ff.clock:
             q = side
             line = self.start(q, clock=0 if high else 1, load_pf=load)
@@ -430,14 +508,54 @@ class Characteriser:
         points = {name: list(wave) for name, wave in line.points.items()}
         points[pin] += pulse
         stop = pulse[-1][0] + settle_time(self.spec, load)
+        trailing = pin == ff.clock and not high
+        start = pulse[-2][0] if trailing else begin
+        rising = high != trailing
+        timed = Event(pin, rising, start, start + ramp / 2, stop, q, q_end)
         where = f" from state {side}" if pin == ff.clock else f" with {ff.clock}={clock}"
         name = f"{'high' if high else 'low'} pulse of {pin}{where}, slew {slew} ns, {width * 1e9:.6g} ns"
         return Trial(name, points, {output: load for output in self.spec.outputs}, stop,
-                     step_of(self.spec, load, self.step_scale), [], q_end)
+                     step_of(self.spec, load, self.step_scale), [timed], q_end)
 
-    def find(self, make, guess, width, lowest, highest, what):
+    def clock_trial(self, side, slew, width, high_width):
+        """High for high_width, low for width, high for high_width, each between 50 % crossings and
+        each high phase opened by a toggling edge; the second rising edge is timed. A phase shorter
+        than the ramp is a triangle with the same slopes."""
+        ff = self.ff
+        ramp = ramp_of(slew)
+        load = self.spec.loads[CONSTRAINT_LOAD]
+        before = next(q for q in (0, 1) if ff.next(q) == side)
+        line = self.start(before, clock=0, load_pf=load)
+        first = line.now + ramp / 2
+        crossings = [first, first + high_width, first + high_width + width, first + 2 * high_width + width]
+        pulse = [(first - ramp / 2, 0.0)]
+        for k in range(len(crossings) - 1):
+            gap = crossings[k + 1] - crossings[k]
+            top = k % 2 == 0
+            if gap >= ramp:
+                level = 1.0 if top else 0.0
+                pulse += [(crossings[k] + ramp / 2, level), (crossings[k + 1] - ramp / 2, level)]
+            else:
+                peak = 0.5 + gap / (2 * ramp) if top else 0.5 - gap / (2 * ramp)
+                pulse.append(((crossings[k] + crossings[k + 1]) / 2, peak))
+        pulse.append((crossings[-1] + ramp / 2, 0.0))
+        clean = [pulse[0]]
+        for point in pulse[1:]:
+            if point[0] > clean[-1][0]:
+                clean.append(point)
+        points = {name: list(wave) for name, wave in line.points.items()}
+        points[ff.clock] += clean
+        stop = clean[-1][0] + settle_time(self.spec, load)
+        q_end = ff.next(side)
+        timed = Event(ff.clock, True, crossings[2] - ramp / 2, crossings[2], stop, side, q_end)
+        name = (f"low pulse of {ff.clock} from state {side} between high phases of {high_width * 1e9:.6g} ns, "
+                f"slew {slew} ns, {width * 1e9:.6g} ns")
+        return Trial(name, points, {output: load for output in self.spec.outputs}, stop,
+                     step_of(self.spec, load, self.step_scale), [timed], q_end)
+
+    def find(self, make, guess, width, lowest, highest, what, settled=None, limit=DEGRADE_PCT):
         try:
-            found = search.edge(lambda value: self.judge(make(value)), guess, width, lowest, highest,
+            found = search.edge(lambda value: self.judge(make(value), settled, limit), guess, width, lowest, highest,
                                 ABSOLUTE_RESOLUTION, RELATIVE_RESOLUTION, MOST_STEPS)
         except search.SearchError as error:
             raise CharacteriseError(f"{self.spec.name} at {self.corner.name}, {what}: {error}") from None
@@ -610,27 +728,18 @@ def constraints_part(work, only=None):
             out.append({"pin": pin, "related": ff.clock, "type": f"{kind}_rising", "index_1": slews,
                         "index_2": slews, "rise_constraint": values.tolist(), "trials": steps})
 
-    # pulse widths, the widest over the two states that a clock pulse toggles, and over the clock
-    # levels under a clear or preset pulse
-    for pin, high, sides in ((ff.clock, True, [0, 1]), (ff.clock, False, [0, 1]),
-                             (ff.preset, bool(ff.preset_active), [0, 1]),
-                             (ff.clear, bool(ff.clear_active), [0, 1])):
-        values = []
-        states = []
-        steps = 0
-        for slew in slews:
-            ramp = ramp_of(slew)
-            found = []
-            for side in sides:
-                where = f"from state {side}" if pin == ff.clock else f"with {ff.clock}={side}"
-                edge = work.find(lambda width: work.width_trial(pin, high, side, slew, width),
-                                 0.2e-9 + ramp / 2, 0.1e-9 + ramp / 2, 1e-12, 5e-9 + 2 * ramp,
-                                 f"{'high' if high else 'low'} pulse of {pin} {where}, slew {slew} ns")
-                found.append(edge.passing * 1e9)
-                steps += edge.steps
-            value, which = tables.greatest(found)
-            values.append(value)
-            states.append(sides[which])
+    # pulse widths of the clock, high first, so that the low pulse is judged between high phases of
+    # that width, and of the clear and preset
+    widths = {}
+    for pin, high in ((ff.clock, True), (ff.clock, False), (ff.preset, bool(ff.preset_active)),
+                      (ff.clear, bool(ff.clear_active))):
+        if pin == ff.clock and high:
+            values, states, steps = pulse_width(work, pin, high, slews, limit=HIGH_DEGRADE_PCT)
+            widths = dict(zip(slews, values))
+        elif pin == ff.clock:
+            values, states, steps = pulse_width(work, pin, high, slews, high_widths=widths)
+        else:
+            values, states, steps = pulse_width(work, pin, high, slews)
         key = "rise_constraint" if high else "fall_constraint"
         entry = next((item for item in out if item["pin"] == pin and item["type"] == "min_pulse_width"), None)
         if entry is None:
@@ -640,6 +749,37 @@ def constraints_part(work, only=None):
         entry[key + "_side"] = states
         entry["trials"] += steps
     return out
+
+
+def pulse_width(work, pin, high, slews, sides=(0, 1), limit=DEGRADE_PCT, high_widths=None):
+    """Least width of a pulse at each slew, the widest over the two states that a clock pulse
+    toggles or the two clock levels under a clear or preset pulse, each judged against a long
+    pulse of its own side. A low clock pulse with high_widths ({slew: ns}) is judged between high
+    phases of that width. Returns the widths in ns, the side of each and the transient count."""
+    ff = work.ff
+    values = []
+    states = []
+    steps = 0
+    for slew in slews:
+        ramp = ramp_of(slew)
+        found = []
+        for side in sides:
+            where = f"from state {side}" if pin == ff.clock else f"with {ff.clock}={side}"
+            settled = work.settled_delays(pin, high, side, slew)
+            lead = None
+            if high_widths is not None:
+                if slew not in high_widths:
+                    raise CharacteriseError(f"{work.spec.name}: no high pulse width at slew {slew} ns")
+                lead = high_widths[slew] * 1e-9
+            edge = work.find(lambda width: work.width_trial(pin, high, side, slew, width, lead),
+                             0.2e-9 + ramp / 2, 0.1e-9 + ramp / 2, 1e-12, longest(slew),
+                             f"{'high' if high else 'low'} pulse of {pin} {where}, slew {slew} ns", settled, limit)
+            found.append(edge.passing * 1e9)
+            steps += edge.steps + 1
+        value, which = tables.greatest(found)
+        values.append(value)
+        states.append(sides[which])
+    return values, states, steps
 
 
 def leakage_part(work):

@@ -43,7 +43,9 @@ A cell whose entry in cells/library.toml has an `ff` group, written as Liberty's
 | pulse widths | clock high and low from either stored state, clear and preset low at either clock level, each the widest of its sides, at the same three slews; a pulse narrower than its ramp is a triangle with the same slopes |
 | leakage | every static state at both clock levels, each held for 1 ms in a transient, with gmin 1e-15 S |
 
-A constraint is the least offset or width at which every output lies within 10 % of its rail at the end of the trial, found by bisection. The search tries the previous table point's value plus and minus 50 ps (0.2 ns and half the ramps for the first point), widens the bracket until one end fails and the other passes, and halves it until it is no wider than 0.5 ps or 10 % of the value. A search of more than 24 transients, or one whose end never fails or never passes, stops the job with the cell, the corner and the table point. The table takes the passing end, so that signoff's arcs check finds the cell working at the table's value and disturbed 30 % short of it. Bisection assumes that the result changes once across the bracket, and it cannot see a second change that no trial falls on.
+A constraint is the least offset or width at which every output lies within 10 % of its rail at the end of the trial, found by bisection. The search for a recovery or removal tries the previous table point's value plus and minus 50 ps (0.2 ns and half the ramps for the first point), and the search for a pulse width tries 0.2 ns and half the ramp, plus and minus 0.1 ns and half the ramp. It widens the bracket until one end fails and the other passes, and halves it until it is no wider than 0.5 ps or 10 % of the value. A search of more than 24 transients, or one whose end never fails or never passes, stops the job with the cell, the corner and the table point. The table takes the passing end, so that signoff's arcs check finds the cell working at the table's value and disturbed 30 % short of it. Bisection assumes that the result changes once across the bracket, and it cannot see a second change that no trial falls on.
+
+A pulse width must also keep the delay of every output that the pulse moves at most 4 % longer than after a long pulse (5 ns and two ramps) with the same slew, load and side. Near the functional limit the flip-flop still toggles, but its clock-to-output delay grows far beyond the Liberty's tables, which are measured with the master settled. The delay runs from the 50 % crossing of the rising clock edge, which ends a low pulse and starts a high one, or of the leading edge of a clear or preset pulse, to the output's last 50 % crossing. The long pulse is simulated once for each pin, side and slew, and it stops the job if its outputs do not reach their new levels, as does a trial whose outputs end at their levels with no crossing to time. The limit is 1 % inside the 5 % that the project allows, so that it also holds between the table's slews. The clock's two widths are found together. The high pulse is found first, at half the limit (2 %), and the low pulse is then judged in the fastest clock that both widths allow: a toggling rising edge, a high phase of the high width, the low pulse, the timed rising edge and a second high phase of the high width. Its delays carry the push-out of both phases, and must stay within 4 % of the long pulse's, so that every clock that the two widths allow meets the tables. The Liberty's min_pulse_width groups carry the figure as violation_delay_degrade_pct, as the kit's constraint groups do, and recovery and removal keep the functional rule alone.
 
 The assertion of the preset with the clear held is slower than with the clear released (8 % at tt for Q_N falling at slew index 3), and it is not in the tables, as in the kit's flip-flops.
 
