@@ -1,64 +1,160 @@
 #include "library.hpp"
 #include "tffpc/island.hpp"
 
+#include <algorithm>
+
 namespace udm {
 
 namespace {
 
 using namespace row;
 
-constexpr Coord island_space = 270;  // diff to diff
-constexpr Coord end = 265;           // contact end of a diffusion
-constexpr Coord strap_end = 390;     // contact end whose strap passes the next gate contact
-constexpr Coord pad_shift = 50;      // a gate contact moved off the strap, over the rail contact
-constexpr Coord short_strap_end = strap_end - pad_shift;
-constexpr Coord inner = 330;         // gate contacts of both neighbours centred
-constexpr Coord through = 530;       // li1 through the middle band between two gate contacts
+// device widths, as in the schematic
+constexpr Coord clock_n = 650;
+constexpr Coord clock_p = 840;
+constexpr Coord control_n = 420;
+constexpr Coord control_p = 420;
+constexpr Coord pass_n = 650;
+constexpr Coord pass_p = 650;
+constexpr Coord keeper_n = 420;
+constexpr Coord keeper_p = 420;
+constexpr Coord forward_n = 650;
+constexpr Coord forward_p = 840;
+constexpr Coord true_n = 650;        // Q = !s
+constexpr Coord true_p = 640;
+constexpr Coord stage_n = 650;       // y = !s
+constexpr Coord stage_p = 500;
+constexpr Coord complement_n = 420;  // Q_N = !y
+constexpr Coord complement_p = 1000;
+constexpr Coord inner_n = 420;       // qn = !y
+constexpr Coord inner_p = 640;
 
-// horizontal wiring: met1 below and above the gate contacts, met2 likewise
-constexpr Coord t1 = 495;
-constexpr Coord t2 = 850;
-constexpr Coord band = 1240;
-constexpr Coord t4 = 1870;
+// island spacing (diff to diff) and gate contacts in the gaps, whose poly runs under a strap to the gate
+constexpr Coord island_space = 270;
+constexpr Coord contact_gap = 430;  // li1 of the contact 170 from both straps
+constexpr Coord joined_gap = 295;   // contact joined to the strap on its left, its poly 210 from that gate
+constexpr Coord end = 265;          // contact end of a diffusion
+constexpr Coord lean = 125;         // a gate contact moved clear of the li1 beside its gate
+constexpr Coord reach = end + gate_length / 2 + contact_gap / 2;  // gate centre to the contact in a gap
+
+// met1 tracks, each landing clear of the next track's wire
+constexpr Coord t0 = 510;
+constexpr Coord t1 = 870;
+constexpr Coord t2 = 1230;
+constexpr Coord t3 = 1560;
+constexpr Coord t4 = 1885;
 constexpr Coord t5 = 2210;
-constexpr Coord u1 = 510;
-constexpr Coord u3 = 1860;
-constexpr Coord u5 = 2210;
-constexpr Coord channel_y0 = 1495;  // bottom of the li1 channel between the gate contacts and the p contacts
+constexpr Coord t0_low = rail_half + met1_width + met1_pad_short / 2;  // as low as the rail allows
 
-constexpr Coord via_pad_long = 320;
-constexpr Coord via_pad_short = 260;
+// li1 rows under and over the gate contacts of the forward gates
+constexpr Coord under = 715;
+constexpr Coord over = 1565;
+
+// gate contact heights (licon1 bottom); a poly contact keeps 190 from n diffusion and 235 from p
+constexpr Coord pad_mid = t2 - cut / 2;
+constexpr Coord pad_high = pdiff_y1 - pass_p - 235 - cut;
+constexpr Coord pad_keeper = t3;  // clear above the contacts at pad_mid
 
 Coord centre(const Rect& r) { return (r.x0 + r.x1) / 2; }
 
-// mcon, via and their landings on met1 and met2
-void stack(Cell& cell, Coord x, Coord y, const std::string& net)
-{
-    mcon(cell, x, y, net);
-    via(cell, x, y, net);
-    const Rect pad{x - via_pad_long / 2, y - via_pad_short / 2, x + via_pad_long / 2, y + via_pad_short / 2};
-    cell.rect("met1", pad, net);
-    cell.rect("met2", pad, net);
-}
-
 void met1(Cell& cell, std::vector<Point> points, const std::string& net) { wire(cell, "met1", met1_width, points, net); }
-void met2(Cell& cell, std::vector<Point> points, const std::string& net) { wire(cell, "met2", met1_width, points, net); }
-void li(Cell& cell, std::vector<Point> points, const std::string& net) { wire(cell, "li1", cut, points, net); }
 
-// a gate contact to a met1 track below or above it
-void pad_to_met1(Cell& cell, const Rect& pad, Coord track, const std::string& net)
+void li_box(Cell& cell, Coord x0, Coord y0, Coord x1, Coord y1, const std::string& net)
 {
-    const Coord x = centre(pad);
-    mcon_pad(cell, x, band, net);
-    met1(cell, {{x, band}, {x, track}}, net);
+    cell.rect("li1", x0, y0, x1, y1, net);
 }
 
-// a gate contact to a met2 track below or above it
-void pad_to_met2(Cell& cell, const Rect& pad, Coord track, const std::string& net)
+// mcon with its met1 landing
+void drop(Cell& cell, Coord x, Coord y, const std::string& net) { mcon_pad(cell, x, y, net); }
+
+// every shape of a block, mirrored about x = axis
+void place_mirrored(Cell& cell, const Cell& block, Coord axis)
 {
-    const Coord x = centre(pad);
-    stack(cell, x, band, net);
-    met2(cell, {{x, band}, {x, track}}, net);
+    for (const Shape& shape : block.shapes()) {
+        std::vector<Point> points(shape.points.rbegin(), shape.points.rend());
+        for (Point& p : points)
+            p.x = axis - p.x;
+        cell.polygon(shape.layer, std::move(points), shape.net);
+    }
+}
+
+// slave: transmission gate and keeper, the forward gate sf = !(PRE_B & (s | clr)) and the clear inverter,
+// drawn from the transmission gate rightwards; the cell places it mirrored, gate towards the outputs
+PlacedIsland slave(Cell& block)
+{
+    Island c;
+    c.n_width = forward_n;
+    c.p_width = forward_p;
+    c.regions = {{"mf", "mf", end, true, 0, 1}, {"s", "~", 500, false, 100}, {"~", "s", 405, false, 65},
+                 {"~", "~", 400},                {"VGND", "VPWR", 330},       {"~", "sf", 370},
+                 {"sf", "~", 450, false, 40},     {"~", "VPWR", 415, false, 0, 1}, {"VGND", "~", 455},
+                 {"clr", "clr", end, true}};
+    c.columns = {{"clkp", "", lean, "clkp", pad_high, pass_n, 0},
+                 {"clkn", "clkn", 0, "clkn", pad_mid - 80, keeper_n, pass_p},
+                 {"", "clkp", lean, "clkp", pad_keeper, 0, keeper_p},
+                 {"sf", "sf", 40, "sf", pad_mid, keeper_n, keeper_p},
+                 {"PRE_B", "PRE_B", 40, "PRE_B", pad_mid},
+                 {"s", "s", 0, "s", pad_mid},
+                 {"clr", "clr", 85, "clr", pad_mid},
+                 {"PRE_B", "", 0, "PRE_B", pad_mid},
+                 {"CLR_B", "CLR_B", -lean, "CLR_B", 0, control_n, control_p}};
+    const PlacedIsland placed = island(block, c);
+    const auto& pads = placed.pads;
+
+    // clkn: the keeper's gate contact, sideways and up to t4
+    {
+        const Rect& pad = pads[1];
+        const Coord left = pad.x0 - lean;
+        li_box(block, left, pad.y1 - cut, pad.x1, pad.y1, "clkn");
+        li_box(block, left, pad.y1 - cut, left + cut, t4 + cut / 2 + li_cut_end, "clkn");
+        drop(block, left + cut / 2, t4, "clkn");
+    }
+
+    // clkp: the transmission gate on t3 and the keeper up to it
+    drop(block, centre(pads[0]), t3, "clkp");
+    li_box(block, pads[2].x0, t3 - cut / 2, pads[2].x1, pads[2].y1, "clkp");
+    drop(block, centre(pads[2]), t3, "clkp");
+
+    // mf: the strap on t0
+    drop(block, centre(placed.n_strips[0]), t0, "mf");
+
+    // s: n contact over the keeper gate to the p contact, under the gate contacts to the forward gate,
+    // and up to t5
+    {
+        const Rect& n = placed.n_strips[1];
+        const Rect& p = placed.p_strips[2];
+        const Coord riser = placed.contact_x[2];
+        li_box(block, n.x0, n.y0 + li_cut_end, riser + cut / 2, n.y1 - li_cut_end, "s");
+        li_box(block, riser - cut / 2, n.y0 + li_cut_end, riser + cut / 2, std::max(p.y1, t5 + cut / 2), "s");
+        const Rect& pad = pads[5];
+        li_box(block, riser - cut / 2, under, pad.x1, under + cut, "s");
+        li_box(block, pad.x0, under, pad.x1, pad.y0 + cut, "s");
+        drop(block, riser, t5, "s");
+    }
+
+    // sf: keeper gate over the gate contacts to the p contact and down to the n contact
+    {
+        const Rect& pad = pads[3];
+        const Coord down = placed.contact_x[6];
+        li_box(block, pad.x0, pad.y0, pad.x1, over + cut, "sf");
+        li_box(block, pad.x0, over, down + cut / 2, over + cut, "sf");
+        li_box(block, down - cut / 2, placed.n_strips[6].y0, down + cut / 2, over + cut, "sf");
+    }
+
+    // clr: the inverter's strap over the PRE_B and CLR_B gate contacts to the forward gate
+    {
+        const Rect& strap = placed.n_strips[9];
+        const Rect& pad = pads[6];
+        li_box(block, pad.x0, pad.y0, pad.x1, over + cut, "clr");
+        li_box(block, pad.x0, over, strap.x1, over + cut, "clr");
+    }
+
+    // PRE_B on t2, and CLR_B down to t1
+    drop(block, centre(pads[4]), t2, "PRE_B");
+    drop(block, centre(pads[7]), t2, "PRE_B");
+    li_box(block, pads[8].x0, t1 - cut / 2, pads[8].x1, pads[8].y1, "CLR_B");
+    drop(block, centre(pads[8]), t1, "CLR_B");
+    return placed;
 }
 
 }  // namespace
@@ -72,198 +168,195 @@ Cell udm_tffpc_1()
     supplies(cell);
     cell.port("Q", Direction::output, Use::signal);
     cell.port("Q_N", Direction::output, Use::signal);
-    for (const char* net : {"clkn", "pre", "clr", "m", "mf", "qn", "s", "sf"})
+    for (const char* net : {"clkn", "clkp", "pre", "clr", "m", "mf", "qn", "s", "sf", "y"})
         cell.net(net);
     frame(cell);
 
-    Coord x = 135;
-    auto next = [&](const PlacedIsland& placed) { x = placed.x1 + island_space; };
+    // clock buffer: clkn = !CLK, clkp = !clkn; the CLK contact stands in the gap to the slave
+    Island a;
+    a.x0 = island_space / 2;
+    a.n_width = clock_n;
+    a.p_width = clock_p;
+    a.regions = {{"clkp", "clkp", end, true}, {"VGND", "VPWR", 395}, {"clkn", "clkn", end, true}};
+    a.columns = {{"clkn", "clkn", lean, "clkn"}, {"CLK", "CLK", reach, "CLK"}};
+    const PlacedIsland clock = island(cell, a);
 
-    // local inverted clock and the master: transmission gate from the inner copy of Q_N and keeper,
-    // paired so that each column has one clock; the inverter's VGND contact is the keeper's
+    // slave, mirrored so that its transmission gate faces the outputs; the block takes the cell's name for
+    // the messages of island()
+    Cell block(cell.name(), 0);
+    const PlacedIsland local = slave(block);
+    const Coord slave_x0 = clock.x1 + contact_gap;
+    const Coord axis = slave_x0 + local.x1;
+    place_mirrored(cell, block, axis);
+    auto flip = [axis](Coord v) { return axis - v; };
+    auto flipped = [axis](const Rect& r) { return Rect{axis - r.x1, r.y0, axis - r.x0, r.y1}; };
+
+    // Q = !s and y = !s on one gate contact in the gap to the slave
+    Island d;
+    d.x0 = axis + contact_gap;
+    d.n_width = true_n;
+    d.p_width = true_p;
+    d.regions = {{"Q", "Q", end, true, 0, 1}, {"VGND", "VPWR", 325, false, 25}, {"y", "y", end, true}};
+    d.columns = {{"s", "s", -reach, "s", 0, true_n, true_p}, {"s", "s", 0, "", 0, stage_n, stage_p}};
+    const PlacedIsland outputs = island(cell, d);
+
+    // Q_N = !y and the inner copy qn = !y on one gate contact beside y, then the master: transmission gate
+    // from qn, keeper with one clock in each column, the forward gate mf = !(pre | CLR_B & m) and the
+    // preset inverter
     Island b;
-    b.x0 = x;
-    b.regions = {{"clkn", "clkn", strap_end, true}, {"VGND", "VPWR", inner}, {"~", "qn", inner},
-                 {"m", "m", through, true},                 {"qn", "~", through},    {"", "VPWR", end}};
-    b.columns = {{"CLK", "CLK", 0, "CLK"},           {"mf", "", 0, "mf"},     {"CLK", "CLK", 0, "CLK"},
-                 {"clkn", "clkn", 0, "clkn"},        {"", "mf", 0, "mf"}};
+    b.x0 = outputs.x1 + joined_gap;
+    b.n_width = forward_n;
+    b.p_width = forward_p;
+    b.regions = {{"Q_N", "Q_N", end, true},        {"VGND", "VPWR", 325},  {"qn", "qn", 325, true, 0, 1},
+                 {"m", "~", 400, false, 60},       {"~", "m", 470, false, 95}, {"~", "~", 400},
+                 {"VGND", "VPWR", 330},            {"~", "~", 370},        {"~", "mf", 330},
+                 {"mf", "~", 450, false, 40},      {"VGND", "VPWR", 415, false, 0, 1}, {"pre", "pre", 390, true}};
+    b.columns = {{"y", "y", -reach, "y", 0, complement_n, complement_p},
+                 {"y", "y", 0, "", 0, inner_n, inner_p},
+                 {"clkn", "", lean, "clkn", pad_high, pass_n, 0},
+                 {"clkp", "clkp", 60, "clkp", pad_high, keeper_n, pass_p},
+                 {"", "clkn", lean, "clkn", pad_keeper, 0, keeper_p},
+                 {"mf", "mf", 40, "mf", pad_mid, keeper_n, keeper_p},
+                 {"", "pre", 40, "pre", pad_mid, 0, forward_p},
+                 {"m", "m", 0, "m", pad_mid},
+                 {"CLR_B", "CLR_B", 0, "CLR_B", pad_mid},
+                 {"pre", "pre", 85, "pre", pad_mid},
+                 {"PRE_B", "PRE_B", 0, "PRE_B", pad_mid, control_n, control_p}};
     const PlacedIsland master = island(cell, b);
-    next(master);
-
-    // master forward gate mf = !(pre | m & CLR_B), pre split over two p devices, and the slave,
-    // sharing mf and a VPWR contact
-    Island c;
-    c.x0 = x;
-    c.regions = {{"mf", "VPWR", strap_end}, {"VGND", "~", inner}, {"~", "mf", inner}, {"mf", "~", through},
-                 {"~", "VPWR", inner},      {"~", "~", 430},      {"s", "s", through, true}, {"~", "mf", inner},
-                 {"VGND", "", end}};
-    c.columns = {{"pre", "pre", 0, "pre"},    {"m", "m", 0, "m"},   {"CLR_B", "CLR_B", 0, "CLR_B"},
-                 {"", "pre", 0, "pre"},       {"", "sf", 0, "sf"},  {"CLK", "CLK", -100, "CLK"},
-                 {"clkn", "clkn", 0, "clkn"}, {"sf", "", 0, "sf"}};
-    const PlacedIsland latch = island(cell, c);
-    next(latch);
-
-    // preset and clear inverters
-    Island r;
-    r.x0 = x;
-    r.n_width = 420;
-    r.p_width = 420;
-    // CLR_B's contact leans away from the clr strap, whose met2 stack sits beside it
-    r.regions = {{"pre", "pre", strap_end, true}, {"VGND", "VPWR", 450}, {"clr", "clr", strap_end, true}};
-    r.columns = {{"PRE_B", "PRE_B", 0, "PRE_B"}, {"CLR_B", "CLR_B", -120, "CLR_B"}};
-    const PlacedIsland controls = island(cell, r);
-    next(controls);
-
-    // slave forward gate sf = !(PRE_B & (s | clr)), PRE_B split over two n devices
-    Island e;
-    e.x0 = x;
-    e.regions = {{"VGND", "VPWR", end}, {"~", "sf", 370}, {"sf", "~", inner}, {"~", "VPWR", 370}, {"VGND", "", end}};
-    e.columns = {{"PRE_B", "PRE_B", -100, "PRE_B"}, {"s", "s", -100, "s"}, {"clr", "clr", 100, "clr"},
-                 {"PRE_B", "", 60, "PRE_B"}};
-    const PlacedIsland forward = island(cell, e);
-    next(forward);
-
-    // Q output
-    Island g;
-    g.x0 = x;
-    g.p_width = 420;
-    g.regions = {{"VGND", "VPWR", end}, {"Q", "Q", short_strap_end, true}};
-    g.columns = {{"s", "s", -pad_shift, "s"}};
-    const PlacedIsland q = island(cell, g);
-    next(q);
-
-    // Q_N output and the master's inner copy of it, both gates joined on one contact between them
-    Island h;
-    h.x0 = x;
-    h.n_width = 550;
-    h.p_width = 1000;
-    h.regions = {{"qn", "qn", end, true}, {"VGND", "VPWR", inner}, {"Q_N", "Q_N", end, true}};
-    const Coord joint = gate_length / 2 + inner / 2;
-    h.columns = {{"sf", "sf", joint, "sf"}, {"sf", "sf", -joint, "sf"}};
-    const PlacedIsland q_n = island(cell, h);
-    if (q_n.x1 + island_space / 2 > cell.width())
-        throw DescriptionError("udm_tffpc_1: the last diffusion ends at " + std::to_string(q_n.x1) +
+    if (master.x1 + island_space / 2 > cell.width())
+        throw DescriptionError("udm_tffpc_1: the last diffusion ends at " + std::to_string(master.x1) +
                                ", too near the cell edge");
 
-    // CLK on met1 above the gate contacts
-    const Coord clk_in = centre(master.pads[0]);
-    const Coord clk_slave = centre(latch.pads[5]);
-    for (const Rect* pad : {&master.pads[0], &master.pads[2], &latch.pads[5]})
-        pad_to_met1(cell, *pad, t4, "CLK");
-    met1(cell, {{clk_in, t4}, {clk_slave, t4}}, "CLK");
+    const auto& cp = clock.pads;
+    const auto& op = outputs.pads;
+    const auto& mp = master.pads;
 
-    // clkn on met2 above, from the inverter's strap
-    const Coord clkn_out = master.contact_x[0];
-    stack(cell, clkn_out, t2, "clkn");
-    met2(cell, {{clkn_out, t2}, {clkn_out, u3}, {centre(latch.pads[6]), u3}}, "clkn");
-    pad_to_met2(cell, master.pads[3], u3, "clkn");
-    pad_to_met2(cell, latch.pads[6], u3, "clkn");
-
-    // mf: keeper gates of the master on met1 below, to the forward gate's strap
-    const Coord mf_out = latch.contact_x[0];
-    pad_to_met1(cell, master.pads[1], t2, "mf");
-    pad_to_met1(cell, master.pads[4], t2, "mf");
-    mcon(cell, mf_out, t2, "mf");
-    cell.rect("met1", mf_out - met1_pad_short / 2, t2 - met1_pad_long / 2, mf_out + met1_pad_short / 2,
-              t2 + met1_pad_long / 2, "mf");
-    met1(cell, {{centre(master.pads[1]), t2}, {mf_out, t2}}, "mf");
-
-    // mf inside the latch island: along the li1 channel over the gate contacts as far as the
-    // slave's strap, and on met1 over the p contacts to the slave's transmission gate
+    // clkn: the inverter's gate contact over the CLK gate to its strap, and t4 to the slave and the master
     {
-        const Rect& left = latch.n_strips[0];
-        const Rect& down = latch.n_strips[3];
-        const Rect& up = latch.p_strips[2];
-        li(cell, {{centre(left), left.y0 + cut / 2}, {centre(left), channel_y0 + cut / 2}}, "mf");
-        li(cell, {{centre(down), down.y0 + cut / 2}, {centre(down), channel_y0 + cut / 2}}, "mf");
-        li(cell, {{centre(up), channel_y0 + cut / 2}, {centre(up), up.y0 + cut / 2}}, "mf");
-        li(cell, {{centre(left), channel_y0 + cut / 2}, {centre(down), channel_y0 + cut / 2}}, "mf");
-        const Coord tg = centre(latch.p_strips[7]);
-        mcon_pad(cell, centre(up), t5, "mf");
-        mcon_pad(cell, tg, t5, "mf");
-        met1(cell, {{centre(up), t5}, {tg, t5}}, "mf");
+        const Rect& pad = cp[0];
+        const Rect& strap = clock.n_strips[2];
+        li_box(cell, pad.x0, pad.y0 + li_cut_end, strap.x1, pad.y1 - li_cut_end, "clkn");
+        drop(cell, centre(strap), t4, "clkn");
+        for (const Rect* riser : {&mp[2], &mp[4]}) {
+            li_box(cell, riser->x0, riser->y0, riser->x1, t4 + cut / 2 + li_cut_end, "clkn");
+            drop(cell, centre(*riser), t4, "clkn");
+        }
+        met1(cell, {{centre(strap), t4}, {centre(mp[4]), t4}}, "clkn");
     }
 
-    // m from the master's strap on met2 below, to the forward gate
-    const Coord m_node = master.contact_x[3];
-    stack(cell, m_node, u1, "m");
-    met2(cell, {{m_node, u1}, {centre(latch.pads[1]), u1}}, "m");
-    pad_to_met2(cell, latch.pads[1], u1, "m");
-
-    // qn: the master's p contact and its n contact, through an li1 drop over the uncontacted p
-    // diffusion, joined on met1; then met2 over the p contacts to the inner inverter's strap
+    // clkp: the inverter's strap on t3 to the slave and the master
     {
-        const Rect& p = master.p_strips[2];
-        const Rect& n = master.n_strips[4];
-        li(cell, {{centre(n), n.y0 + cut / 2}, {centre(n), t5 + cut / 2}}, "qn");
-        mcon_pad(cell, centre(n), t5, "qn");
-        mcon_pad(cell, centre(p), t5, "qn");
-        met1(cell, {{centre(p), t5}, {centre(n), t5}}, "qn");
-        const Coord out = q_n.contact_x[0];
-        stack(cell, centre(p), u5, "qn");
-        stack(cell, out, u5, "qn");
-        met2(cell, {{centre(p), u5}, {out, u5}}, "qn");
+        const Rect& strap = clock.n_strips[0];
+        drop(cell, centre(strap), t3, "clkp");
+        drop(cell, centre(mp[3]), t3, "clkp");
+        met1(cell, {{centre(strap), t3}, {centre(mp[3]), t3}}, "clkp");
     }
 
-    // pre on met1 at the bottom, from the inverter's strap to both pre gates
+    // s: the gate contact in the gap up to t5 and back to the slave's riser; its poly runs under the Q strap
+    // to both gates
     {
-        const Coord out = controls.contact_x[0];
-        mcon_pad(cell, out, t1, "pre");
-        for (const Rect* pad : {&latch.pads[0], &latch.pads[3]})
-            pad_to_met1(cell, *pad, t1, "pre");
-        met1(cell, {{centre(latch.pads[0]), t1}, {out, t1}}, "pre");
+        const Rect& pad = op[0];
+        li_box(cell, pad.x0, pad.y0, pad.x1, t5 + cut / 2 + li_cut_end, "s");
+        drop(cell, centre(pad), t5, "s");
+        met1(cell, {{flip(local.contact_x[2]), t5}, {centre(pad), t5}}, "s");
+        cell.rect("poly", outputs.gate_x[0], pad.y0, outputs.gate_x[1] + gate_length, pad.y1);
     }
 
-    // CLR_B on met2 below
-    pad_to_met2(cell, controls.pads[1], u1, "CLR_B");
-    pad_to_met2(cell, latch.pads[2], u1, "CLR_B");
-    met2(cell, {{centre(latch.pads[2]), u1}, {centre(controls.pads[1]), u1}}, "CLR_B");
-
-    // clr on met2 below, from the inverter's strap
+    // Q: every track but t5 passes over the strap, and the s landing stands beside it there, so the strap
+    // reaches out on t5 far enough for a router to land on it
     {
-        const Coord out = controls.contact_x[2];
-        stack(cell, out, u1, "clr");
-        pad_to_met2(cell, forward.pads[2], u1, "clr");
-        met2(cell, {{out, u1}, {centre(forward.pads[2]), u1}}, "clr");
+        const Rect& q = outputs.n_strips[0];
+        const Coord branch_end = outputs.p_strips[1].x0 - li_space;
+        li_box(cell, q.x0, t5 - cut / 2 - li_cut_end, branch_end, t5 + cut / 2 + li_cut_end, "Q");
     }
 
-    // PRE_B on met2 above
-    for (const Rect* pad : {&controls.pads[0], &forward.pads[0], &forward.pads[3]})
-        pad_to_met2(cell, *pad, u3, "PRE_B");
-    met2(cell, {{centre(controls.pads[0]), u3}, {centre(forward.pads[3]), u3}}, "PRE_B");
-
-    // s on met1 above, from the slave's strap
-    mcon_pad(cell, latch.contact_x[6], t4, "s");
-    for (const Rect* pad : {&forward.pads[1], &q.pads[0]})
-        pad_to_met1(cell, *pad, t4, "s");
-    met1(cell, {{latch.contact_x[6], t4}, {centre(q.pads[0]), t4}}, "s");
-
-    // sf: the forward gate's n and p contacts along the li1 channel, then met1 below to the
-    // slave's keeper gates and the Q_N inverter
+    // y: the strap to the gate contact beside it, whose poly runs under the Q_N strap to both gates
     {
-        const Rect& n = forward.n_strips[2];
-        const Rect& p = forward.p_strips[1];
-        li(cell, {{centre(n), n.y0 + cut / 2}, {centre(n), channel_y0 + cut / 2}, {centre(p), channel_y0 + cut / 2},
-                  {centre(p), p.y0 + cut / 2}},
-           "sf");
-        mcon_pad(cell, centre(n), t2, "sf");
-        for (const Rect* pad : {&latch.pads[4], &latch.pads[7], &q_n.pads[0]})
-            pad_to_met1(cell, *pad, t2, "sf");
-        met1(cell, {{centre(latch.pads[4]), t2}, {centre(q_n.pads[0]), t2}}, "sf");
+        const Rect& strap = outputs.n_strips[2];
+        const Rect& pad = mp[0];
+        li_box(cell, strap.x1, pad.y0, pad.x0, pad.y1, "y");
+        cell.rect("poly", master.gate_x[0], pad.y0, master.gate_x[1] + gate_length, pad.y1);
     }
 
-    auto pin_on = [&](const std::string& net, const Rect& li) { cell.pin(net, "li1", li.x0, li.y0, li.x1, li.y1); };
-    pin_on("CLK", master.pads[0]);
-    pin_on("PRE_B", controls.pads[0]);
-    pin_on("CLR_B", controls.pads[1]);
-    pin_on("Q", q.n_strips[1]);
-    pin_on("Q_N", q_n.n_strips[2]);
+    // mf: keeper gate over the gate contacts to the p contact, over CLR_B and down to the n contact,
+    // and t0 to the slave's strap
+    {
+        const Rect& pad = mp[5];
+        const Coord down = master.contact_x[9];
+        li_box(cell, pad.x0, pad.y0, pad.x1, over + cut, "mf");
+        li_box(cell, pad.x0, over, down + cut / 2, over + cut, "mf");
+        li_box(cell, down - cut / 2, master.n_strips[9].y0, down + cut / 2, over + cut, "mf");
+        drop(cell, down, t0_low, "mf");  // clear of the CLR_B landing beside it
+        met1(cell, {{flip(centre(local.n_strips[0])), t0}, {down, t0}}, "mf");
+    }
 
-    // the inputs' own wiring covers their li1 pads, so a router reaches CLK on met1 and the
-    // asynchronous inputs on their met2 tracks
-    cell.pin("CLK", "met1", clk_in - met1_width / 2, band, clk_in + met1_width / 2, t4);
-    cell.pin("PRE_B", "met2", centre(controls.pads[0]), u3 - met1_width / 2, centre(forward.pads[3]), u3 + met1_width / 2);
-    cell.pin("CLR_B", "met2", centre(latch.pads[2]), u1 - met1_width / 2, centre(controls.pads[1]), u1 + met1_width / 2);
+    // m: n contact over the keeper gate to the p contact, then under the gate contacts to the forward gate
+    {
+        const Rect& n = master.n_strips[3];
+        const Rect& p = master.p_strips[4];
+        const Coord riser = master.contact_x[4];
+        li_box(cell, n.x0, n.y0 + li_cut_end, riser + cut / 2, n.y1 - li_cut_end, "m");
+        li_box(cell, riser - cut / 2, n.y0 + li_cut_end, riser + cut / 2, p.y1, "m");
+        const Rect& pad = mp[7];
+        li_box(cell, riser - cut / 2, under, pad.x1, under + cut, "m");
+        li_box(cell, pad.x0, under, pad.x1, pad.y0 + cut, "m");
+    }
+
+    // pre: both gates on t2, and under the PRE_B contact to the inverter's strap
+    {
+        const Rect& pad = mp[9];
+        drop(cell, centre(mp[6]), t2, "pre");
+        drop(cell, centre(pad), t2, "pre");
+        met1(cell, {{centre(mp[6]), t2}, {centre(pad), t2}}, "pre");
+        const Rect& strap = master.n_strips[11];
+        li_box(cell, pad.x0, under, pad.x1, pad.y0 + cut, "pre");
+        li_box(cell, pad.x0, under, strap.x1, under + cut, "pre");
+    }
+
+    // CLR_B: down from the forward gate's contact to t1, along to the slave's clear inverter
+    const Coord clear_x = flip(centre(local.pads[8]));
+    {
+        const Rect& pad = mp[8];
+        li_box(cell, pad.x0, t1 - cut / 2, pad.x1, pad.y1, "CLR_B");
+        drop(cell, centre(pad), t1, "CLR_B");
+        met1(cell, {{clear_x, t1}, {centre(pad), t1}}, "CLR_B");
+    }
+
+    // PRE_B: the slave's gates on t2, up to t4 once the clocks have ended, and the preset inverter
+    const Coord preset_x = flip(centre(local.pads[7]));
+    const Coord jog = (centre(mp[4]) + centre(mp[6])) / 2 / grid * grid;
+    {
+        const Rect& pad = mp[10];
+        li_box(cell, pad.x0, pad.y0, pad.x1, t4 + cut / 2, "PRE_B");  // no further, clear of the VPWR strip
+        drop(cell, centre(pad), t4, "PRE_B");
+        met1(cell, {{preset_x, t2}, {jog, t2}, {jog, t4}, {centre(pad), t4}}, "PRE_B");
+    }
+
+    // npc over every gate contact
+    {
+        std::vector<Rect> cuts;
+        auto add = [&cuts](const Rect& pad) {
+            if (pad.x1 > pad.x0)
+                cuts.push_back({pad.x0, pad.y0 + li_cut_end, pad.x1, pad.y1 - li_cut_end});
+        };
+        for (const PlacedIsland* placed : {&clock, &outputs, &master})
+            for (const Rect& pad : placed->pads)
+                add(pad);
+        for (const Rect& pad : local.pads)
+            if (pad.x1 > pad.x0)
+                add(flipped(pad));
+        npc_around(cell, cuts);
+    }
+
+    cell.pin("CLK", "li1", cp[1].x0, cp[1].y0, cp[1].x1, cp[1].y1);
+    const Coord half = met1_width / 2;
+    cell.pin("PRE_B", "met1", preset_x, t2 - half, jog, t2 + half);
+    cell.pin("PRE_B", "met1", jog, t4 - half, centre(mp[10]), t4 + half);
+    cell.pin("CLR_B", "met1", clear_x, t1 - half, centre(mp[8]), t1 + half);
+    const Rect& q = outputs.n_strips[0];
+    const Rect& q_n = master.n_strips[0];
+    cell.pin("Q", "li1", q.x0, q.y0, q.x1, outputs.p_strips[0].y1);
+    cell.pin("Q_N", "li1", q_n.x0, q_n.y0, q_n.x1, master.p_strips[0].y1);
     return cell;
 }
 

@@ -62,18 +62,18 @@ module udm_tffpc_1 (
     reg notifier;
 
     specify
-        (posedge CLK => (Q : IQN)) = (0.341, 0.321);
-        (PRE_B -=> Q) = (0.533, 0.695);
-        (negedge CLR_B => (Q +: CLR_B)) = 0.634;
-        (posedge CLK => (Q_N : IQN)) = (0.514, 0.537);
-        (PRE_B +=> Q_N) = (0.226, 0.283);
-        (negedge CLR_B => (Q_N -: CLR_B)) = 0.347;
-        $width(posedge CLK, 0.266, 0, notifier);
-        $width(negedge CLK, 0.349, 0, notifier);
-        $recrem(posedge PRE_B, posedge CLK, 0.227, -0.211, notifier);
-        $width(negedge PRE_B, 0.282, 0, notifier);
-        $recrem(posedge CLR_B, posedge CLK, 0.031, -0.029, notifier);
-        $width(negedge CLR_B, 0.526, 0, notifier);
+        (posedge CLK => (Q : IQN)) = (0.436, 0.433);
+        (PRE_B -=> Q) = (0.471, 0.628);
+        (negedge CLR_B => (Q +: CLR_B)) = 0.740;
+        (posedge CLK => (Q_N : IQN)) = (0.489, 0.487);
+        (PRE_B +=> Q_N) = (0.684, 0.523);
+        (negedge CLR_B => (Q_N -: CLR_B)) = 0.796;
+        $width(posedge CLK, 0.308, 0, notifier);
+        $width(negedge CLK, 0.578, 0, notifier);
+        $recrem(posedge PRE_B, posedge CLK, 0.086, -0.081, notifier);
+        $width(negedge PRE_B, 0.323, 0, notifier);
+        $recrem(posedge CLR_B, posedge CLK, -0.141, 0.153, notifier);
+        $width(negedge CLR_B, 0.474, 0, notifier);
     endspecify
 `endif
 
