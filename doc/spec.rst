@@ -16,6 +16,8 @@ Imbalance is the difference between the rise and fall delays over their mean:
 
 Mean delay is :math:`(t_\mathrm{rise} + t_\mathrm{fall}) / 2` on the worst input. Energy per output transition is the energy drawn from the cell's supply over one full output cycle, plus the energy that a driver spends charging the cell's input (the supply times the charge drawn on the rising input edge), halved. It therefore contains the load's share, :math:`C_\mathrm{load} V^2 / 2`, and does not favour a cell with a large input.
 
+The CLK-to-output delay of udm_tffpc_1 must not depend on the clock's history. It is measured on each edge of Q and Q_N after a settled clock, whose low and high phases last 4 ns, and in three short cases: after the shortest legal low phase, with the shortest legal high phase following the edge, and in a clock of both, ten cycles long, whose eighth and ninth rising edges are measured. The shortest legal phases are the CLK min_pulse_width of the corner's Liberty (fall_constraint for the low phase, rise_constraint for the high phase), interpolated linearly at the 80 ps slew as STA reads them. The history figure is the largest move of any edge in a short case, as a share of its settled delay, and a push-out counts as positive. In every case the outputs must change once on each rising edge, or the testbench gives no figure. The toggle limit is the highest CLK frequency at 50 % duty at which Q and Q_N change once on each of 16 rising edges and reach within 10 % of their rails. It is found by twelve bisection steps between the settled clock (0.125 GHz) and 3.75 GHz, where each phase is no longer than the ramp. The CLK capacitance is the charge drawn from the CLK source over a rising edge divided by the supply, the greater of the two states of Q. The toggle limit and the CLK capacitance are compared with sky130_fd_sc_hd__dfbbp_1 with D on Q_N on the same testbench.
+
 Limits
 ------
 
@@ -41,6 +43,15 @@ Limits
    * - Flip-flop output disturbance while CLK falls, outputs settled, at tt and ss
      - at most 5 % of the supply
      - disturbance_udm_tffpc_1, from bench balance_udm_tffpc_1
+   * - Flip-flop CLK-to-output delay after the shortest legal CLK phases, against a settled clock, at tt and ss
+     - at most 5 % either way
+     - history_udm_tffpc_1, from bench history_udm_tffpc_1
+   * - Flip-flop toggle limit against the kit cell, same bench
+     - at least 1.0 times
+     - toggle_udm_tffpc_1, from bench history_udm_tffpc_1
+   * - Flip-flop CLK capacitance against the kit cell, same bench
+     - at most 2.0 times
+     - clk_capacitance_udm_tffpc_1, from bench history_udm_tffpc_1
    * - Frequency of a ripple divider stage over its clock's, clocked at 386 MHz, above the inverter ring's rate at tt, at tt and ss
      - 0.49 to 0.51
      - tff_pair_first_divides and tff_pair_second_divides, from bench tff_pair
