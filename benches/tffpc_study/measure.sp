@@ -82,23 +82,29 @@ foreach c $sized
   set d = m.x{$c}.xcell
   set n = msky130_fd_pr__nfet_01v8
   set p = msky130_fd_pr__pfet_01v8_hvt
-  unlet w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16
+  unlet w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22
   let w1 = @{$d}.xmn0.{$n}[w] * 1e6
   let w2 = @{$d}.xmp0.{$p}[w] * 1e6
   let w3 = @{$d}.xmn1.{$n}[w] * 1e6
   let w4 = @{$d}.xmp1.{$p}[w] * 1e6
   let w5 = @{$d}.xmn3.{$n}[w] * 1e6
   let w6 = @{$d}.xmp3.{$p}[w] * 1e6
-  let w7 = @{$d}.xmn4.{$n}[w] * 1e6
-  let w8 = @{$d}.xmp4.{$p}[w] * 1e6
-  let w9 = @{$d}.xmn9.{$n}[w] * 1e6
-  let w10 = @{$d}.xmp10.{$p}[w] * 1e6
-  let w11 = @{$d}.xmn10.{$n}[w] * 1e6
-  let w12 = @{$d}.xmp11.{$p}[w] * 1e6
-  let w13 = @{$d}.xmn16.{$n}[w] * 1e6
-  let w14 = @{$d}.xmp16.{$p}[w] * 1e6
-  let w15 = @{$d}.xmn17.{$n}[w] * 1e6
-  let w16 = @{$d}.xmp17.{$p}[w] * 1e6
-  echo sizes $corner $c clock $&w1 $&w2 preclr $&w3 $&w4 master $&w5 $&w6 aoi $&w7 $&w8 slave $&w9 $&w10 oai $&w11 $&w12 q $&w13 $&w14 qn $&w15 $&w16
+  let w7 = @{$d}.xmn7.{$n}[w] * 1e6
+  let w8 = @{$d}.xmp8.{$p}[w] * 1e6
+  let w9 = @{$d}.xmn4.{$n}[w] * 1e6
+  let w10 = @{$d}.xmp4.{$p}[w] * 1e6
+  let w11 = @{$d}.xmn9.{$n}[w] * 1e6
+  let w12 = @{$d}.xmp10.{$p}[w] * 1e6
+  let w13 = @{$d}.xmn10.{$n}[w] * 1e6
+  let w14 = @{$d}.xmp11.{$p}[w] * 1e6
+  let w15 = @{$d}.xmn16.{$n}[w] * 1e6
+  let w16 = @{$d}.xmp16.{$p}[w] * 1e6
+  let w17 = @{$d}.xmn20.{$n}[w] * 1e6
+  let w18 = @{$d}.xmp20.{$p}[w] * 1e6
+  let w19 = @{$d}.xmn17.{$n}[w] * 1e6
+  let w20 = @{$d}.xmp17.{$p}[w] * 1e6
+  let w21 = @{$d}.xmn18.{$n}[w] * 1e6
+  let w22 = @{$d}.xmp18.{$p}[w] * 1e6
+  echo sizes $corner $c clock $&w1 $&w2 preclr $&w3 $&w4 master $&w5 $&w6 keeper $&w7 $&w8 aoi $&w9 $&w10 slave $&w11 $&w12 oai $&w13 $&w14 q $&w15 $&w16 y $&w17 $&w18 qn $&w19 $&w20 inner $&w21 $&w22
 end
 .endc

@@ -11,8 +11,8 @@ CORNERS = ("tt", "ss")
 OUTPUTS = ("Q", "Q_N")
 LIMIT = 10.0
 KIT = "dfbbp"
-REFERENCES = ("nand", "equal", KIT)
-GROUPS = ("clock", "preclr", "master", "aoi", "slave", "oai", "q", "qn")
+REFERENCES = ("nand", "equal", "previous", "b1", "b2", "b3", "b4", "b5", "b6", KIT)
+GROUPS = ("clock", "preclr", "master", "keeper", "aoi", "slave", "oai", "q", "y", "qn", "inner")
 LINES = ("benches", "figure", "energy", "glitch", "levels", "sizes")
 # cleared, Q toggles on each rising CLK edge and holds through the falling ones
 LEVELS = ["Q", "0", "1", "1", "0", "0", "1", "Q_N", "1", "0", "0", "1", "1", "0"]

@@ -12,7 +12,8 @@ sys.path.insert(0, str(STUDY))
 
 import study  # noqa: E402
 
-SIZES = "clock 0.65 0.42 preclr 0.42 0.42 master 0.42 0.42 aoi 0.55 0.65 slave 0.42 0.42 oai 0.55 0.6 q 0.485 0.5 qn 0.42 1"
+SIZES = ("clock 0.65 0.84 preclr 0.42 0.42 master 0.65 0.65 keeper 0.42 0.42 aoi 0.65 0.84 slave 0.65 0.65 "
+         "oai 0.65 0.84 q 0.65 0.64 y 0.65 0.42 qn 0.42 1 inner 0.42 0.64")
 
 
 def bench_lines(corner, bench, q, q_n, sized=True):
@@ -119,7 +120,7 @@ def good_log():
     (("rise 250.0 ps", "rise 0 ps"), "tt s1 Q rise is garbled"),
     (("129.6 fJ", "fJ"), "tt s1 energy is missing"),
     (("levels tt s1 Q 0 1 1 0", "levels tt s1 Q 0 1 0 0"), "tt s1: levels"),
-    (("aoi 0.55 0.65", "aoi  0.65"), "tt s1 sizes is garbled"),
+    (("aoi 0.65 0.84", "aoi  0.84"), "tt s1 sizes is garbled"),
 ])
 def test_a_missing_or_garbled_figure_fails(change, message):
     text = good_log()
@@ -176,7 +177,7 @@ def test_the_parametric_copy_has_the_schematic_devices():
 
 # one figure of the study against a tenth of its time step
 
-CHECKED = "s5"  # the chosen sizes
+CHECKED = "c1"  # the schematic's sizes
 # the step changes this figure by under 0.1 ps; 0.5 % still fails a doubled delay or a rise taken for a fall
 TOLERANCE = 0.005
 
