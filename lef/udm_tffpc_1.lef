@@ -90,6 +90,8 @@ MACRO udm_tffpc_1
       LAYER li1 ;
         RECT 7.465 0.255 7.635 2.045 ;
         RECT 7.465 2.045 7.770 2.375 ;
+      LAYER met1 ;
+        RECT 7.495 2.080 7.815 2.340 ;
     END
   END Q
   PIN Q_N
@@ -100,6 +102,8 @@ MACRO udm_tffpc_1
       LAYER li1 ;
         RECT 8.915 0.255 9.085 1.545 ;
         RECT 8.835 1.545 9.165 2.395 ;
+      LAYER met1 ;
+        RECT 8.840 2.080 9.160 2.340 ;
     END
   END Q_N
   OBS
@@ -200,7 +204,10 @@ MACRO udm_tffpc_1
       RECT 5.985 1.770 6.275 1.815 ;
       RECT 10.145 1.770 10.435 1.815 ;
       RECT 11.315 1.770 11.605 1.815 ;
-      RECT 1.090 1.815 11.605 1.955 ;
+      RECT 7.140 1.790 9.445 1.815 ;
+      RECT 1.090 1.815 11.605 1.930 ;
+      RECT 1.090 1.930 7.280 1.955 ;
+      RECT 9.305 1.930 11.605 1.955 ;
       RECT 1.090 1.955 1.380 2.000 ;
       RECT 5.985 1.955 6.275 2.000 ;
       RECT 10.145 1.955 10.435 2.000 ;

@@ -46,6 +46,14 @@ constexpr Coord t4 = 1885;
 constexpr Coord t5 = 2210;
 constexpr Coord t0_low = rail_half + met1_width + met1_pad_short / 2;  // as low as the rail allows
 
+// router landings for Q and Q_N on t5, sized for a via1, and t4 lowered beneath them
+constexpr Coord via1_pad_x = via_cut + 2 * 85;  // via1 plus 85 on two opposite sides
+constexpr Coord via1_pad_y = via_cut + 2 * via_pad;
+constexpr Coord met1_space = 140;
+constexpr Coord t4_clear = t5 - via1_pad_y / 2 - met1_space - met1_width / 2 - 10;
+static_assert(height - rail_half - (t5 + via1_pad_y / 2) >= met1_space, "output landing too near VPWR");
+static_assert(t4_clear - met1_width / 2 - (t3 + met1_width / 2) >= met1_space, "t4 jog too near t3");
+
 // li1 rows under and over the gate contacts of the forward gates
 constexpr Coord under = 715;
 constexpr Coord over = 1565;
@@ -66,6 +74,15 @@ void li_box(Cell& cell, Coord x0, Coord y0, Coord x1, Coord y1, const std::strin
 
 // mcon with its met1 landing
 void drop(Cell& cell, Coord x, Coord y, const std::string& net) { mcon_pad(cell, x, y, net); }
+
+// mcon under a met1 landing that holds a via1, long in x; returns the landing
+Rect output_landing(Cell& cell, Coord x, Coord y, const std::string& net)
+{
+    mcon(cell, x, y, net);
+    const Rect landing{x - via1_pad_x / 2, y - via1_pad_y / 2, x + via1_pad_x / 2, y + via1_pad_y / 2};
+    cell.rect("met1", landing.x0, landing.y0, landing.x1, landing.y1, net);
+    return landing;
+}
 
 // every shape of a block, mirrored about x = axis
 void place_mirrored(Cell& cell, const Cell& block, Coord axis)
@@ -241,7 +258,11 @@ Cell udm_tffpc_1()
             li_box(cell, riser->x0, riser->y0, riser->x1, t4 + cut / 2 + li_cut_end, "clkn");
             drop(cell, centre(*riser), t4, "clkn");
         }
-        met1(cell, {{centre(strap), t4}, {centre(mp[4]), t4}}, "clkn");
+        // lowered past the output landings, clear of the slave's clkp landing on its left
+        const Coord jog_left = centre(op[0]);
+        const Coord jog_right = centre(master.n_strips[0]) + via1_pad_x / 2 + met1_space + met1_width / 2 + grid;
+        met1(cell, {{centre(strap), t4}, {jog_left, t4}, {jog_left, t4_clear}, {jog_right, t4_clear},
+                    {jog_right, t4}, {centre(mp[4]), t4}}, "clkn");
     }
 
     // clkp: the inverter's strap on t3 to the slave and the master
@@ -263,11 +284,14 @@ Cell udm_tffpc_1()
     }
 
     // Q: every track but t5 passes over the strap, and the s landing stands beside it there, so the strap
-    // reaches out on t5 far enough for a router to land on it
+    // reaches out on t5 to a landing far enough from the s landing for a via1
+    const Coord q_branch_end = outputs.p_strips[1].x0 - li_space;
+    const Coord q_landing = centre(op[0]) + met1_pad_long / 2 + met1_space + via1_pad_x / 2;
     {
         const Rect& q = outputs.n_strips[0];
-        const Coord branch_end = outputs.p_strips[1].x0 - li_space;
-        li_box(cell, q.x0, t5 - cut / 2 - li_cut_end, branch_end, t5 + cut / 2 + li_cut_end, "Q");
+        li_box(cell, q.x0, t5 - cut / 2 - li_cut_end, q_branch_end, t5 + cut / 2 + li_cut_end, "Q");
+        if (q_landing + cut / 2 > q_branch_end)
+            throw DescriptionError("udm_tffpc_1: the Q landing leaves the li1 branch");
     }
 
     // y: the strap to the gate contact beside it, whose poly runs under the Q_N strap to both gates
@@ -357,6 +381,10 @@ Cell udm_tffpc_1()
     const Rect& q_n = master.n_strips[0];
     cell.pin("Q", "li1", q.x0, q.y0, q.x1, outputs.p_strips[0].y1);
     cell.pin("Q_N", "li1", q_n.x0, q_n.y0, q_n.x1, master.p_strips[0].y1);
+    const Rect q_pad = output_landing(cell, q_landing, t5, "Q");
+    const Rect q_n_pad = output_landing(cell, centre(q_n), t5, "Q_N");
+    cell.pin("Q", "met1", q_pad.x0, q_pad.y0, q_pad.x1, q_pad.y1);
+    cell.pin("Q_N", "met1", q_n_pad.x0, q_n_pad.y0, q_n_pad.x1, q_n_pad.y1);
     return cell;
 }
 

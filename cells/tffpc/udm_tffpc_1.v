@@ -62,14 +62,14 @@ module udm_tffpc_1 (
     reg notifier;
 
     specify
-        (posedge CLK => (Q : IQN)) = (0.436, 0.433);
-        (PRE_B -=> Q) = (0.471, 0.628);
-        (negedge CLR_B => (Q +: CLR_B)) = 0.740;
-        (posedge CLK => (Q_N : IQN)) = (0.489, 0.487);
-        (PRE_B +=> Q_N) = (0.684, 0.523);
-        (negedge CLR_B => (Q_N -: CLR_B)) = 0.796;
-        $width(posedge CLK, 0.308, 0, notifier);
-        $width(negedge CLK, 0.578, 0, notifier);
+        (posedge CLK => (Q : IQN)) = (0.438, 0.435);
+        (PRE_B -=> Q) = (0.473, 0.630);
+        (negedge CLR_B => (Q +: CLR_B)) = 0.742;
+        (posedge CLK => (Q_N : IQN)) = (0.491, 0.489);
+        (PRE_B +=> Q_N) = (0.686, 0.524);
+        (negedge CLR_B => (Q_N -: CLR_B)) = 0.798;
+        $width(posedge CLK, 0.323, 0, notifier);
+        $width(negedge CLK, 0.567, 0, notifier);
         $recrem(posedge PRE_B, posedge CLK, 0.086, -0.081, notifier);
         $width(negedge PRE_B, 0.323, 0, notifier);
         $recrem(posedge CLR_B, posedge CLK, -0.141, 0.153, notifier);

@@ -230,3 +230,34 @@ TEST(Antenna, OnlyPolyThatTheNetReachesCounts)
     EXPECT_EQ(area.gate, 150LL * 420);
     EXPECT_EQ(area.diff, 0);
 }
+
+TEST(Tffpc, OutputsOfferAVia1Landing)
+{
+    // a via1 with its met1 enclosure (0.32 by 0.26), and 0.14 of met1 space around it
+    const auto cell = udm::udm_tffpc_1();
+    const LefMacro lef = parse_lef(udm::lef_view(cell, udm::merge(cell)));
+    for (const char* output : {"Q", "Q_N"}) {
+        ASSERT_TRUE(lef.pins.count(output) && lef.pins.at(output).count("met1")) << output << " has no met1";
+        std::vector<boost::polygon::rectangle_data<udm::Coord>> landings;
+        lef.pins.at(output).at("met1").get_rectangles(landings);
+        udm::PolygonSet others;
+        if (lef.obstructions.count("met1"))
+            others += lef.obstructions.at("met1");
+        for (const auto& [pin, layers] : lef.pins)
+            if (pin != output && layers.count("met1"))
+                others += layers.at("met1");
+
+        bool found = false;
+        for (const auto& r : landings) {
+            const bool size = boost::polygon::delta(r, boost::polygon::HORIZONTAL) >= 320 &&
+                              boost::polygon::delta(r, boost::polygon::VERTICAL) >= 260;
+            auto grown = r;
+            boost::polygon::bloat(grown, 139);
+            udm::PolygonSet halo;
+            halo.insert(grown);
+            halo &= others;
+            found = found || (size && halo.empty());
+        }
+        EXPECT_TRUE(found) << output << " has no met1 landing for a via1 clear of the cell's other met1";
+    }
+}

@@ -52,7 +52,7 @@ The previous drawn cell drove the master gate's p device and the keepers' clocke
 
 The slave's transmission gate now opens its p device on clkn, one inverter after CLK, and its n device on clkp, two inverters after. The slave node s therefore rises early and falls late, the reverse of the previous cell, and the Q inverter is skewed towards its n device. Taken from sf, Q_N was two stages behind s, and the slave's OAI21 with its series devices drove Q_N, the inner copy, the keeper and a long wire. On the extraction of that 40-device drawing Q_N came 330 ps after Q at ss, and the cell was 1.17 and 1.14 times dfbbp_1's delay at tt and ss (record udm_tffpc_1_extracted_drawings.txt, attempt 1). The second stage y on s, a light inverter that drives only the Q_N inverter and the inner copy, brought Q_N within 10 ps of Q on the same extraction (attempt y_clock), and wider clock inverters (n 0.65, p 0.84 um) raised the toggle limit above dfbbp_1's.
 
-The drawn cell is centred on its own extraction. With y's p device at 0.42 um Q_N fell late at ss (9.5 %), and 0.50 um centres it between the corners (records udm_tffpc_1_extracted_y.txt and udm_tffpc_1_extracted_drawings.txt). On the extraction of the final layout, through `signoff sim` of balance_udm_tffpc_1 and compare_udm_tffpc_1, Q rises and falls in 436.6 / 434.6 ps at tt and 671.1 / 688.4 ps at ss, and Q_N in 489.1 / 487.7 ps and 764.4 / 777.8 ps, a worst imbalance of 2.5 % and 0.91 and 0.89 times dfbbp_1's delay.
+The drawn cell is centred on its own extraction. With y's p device at 0.42 um Q_N fell late at ss (9.5 %), and 0.50 um centres it between the corners (records udm_tffpc_1_extracted_y.txt and udm_tffpc_1_extracted_drawings.txt). The final layout adds met1 landings of via1 size on Q and Q_N for the router (attempt 4). On its extraction, in the sign-off run of make check on the working tree of 2026-12-21 (benches balance_udm_tffpc_1 and compare_udm_tffpc_1), Q rises and falls in 439.0 / 436.7 ps at tt and 674.8 / 691.7 ps at ss, and Q_N in 490.9 / 489.1 ps and 767.0 / 780.1 ps, a worst imbalance of 2.5 % and 0.91 and 0.89 times dfbbp_1's delay.
 
 extracted_widths.py edits device widths, gates and added devices in an extracted netlist and gives the four delays after a settled clock and after a short CLK low phase at tt and ss. The drain and source areas scale with the width and the perimeters grow with it, while the wiring stays as extracted, so a chosen width is always drawn and extracted again. The attempts of extracted_widths.json were run on the extraction of the 40-device drawing, which was not committed, and those of extracted_widths_y.json on that of the 42-device drawing before y was widened.
 

@@ -71,3 +71,16 @@ The table gives for each run:
 A run that fails to route is a result. run.py exits with status 1 when a run stops for any other reason, and names its flow.log.
 
 Note that each variant's die is sized from its own cell area, so at the same utilisation the dfbbp_1 block has a smaller die than the udm_tffpc_1 block.
+
+## Results
+
+From `python3 tests/cases/routing/run.py` on a build of the final udm_tffpc_1, whose Q and Q_N carry met1 landings for a via1:
+
+| cell | utilisation | placed | die (um) | GRT overflow | DRT violations | finished | time |
+|---|---|---|---|---|---|---|---|
+| udm_tffpc_1 | 70 % | 73 % | 86.5 x 86.5 | 0 | 0 | yes | 1:47 |
+| udm_tffpc_1 | 75 % | 78 % | 83.7 x 83.7 | 0 | 0 | yes | 2:22 |
+| sky130_fd_sc_hd__dfbbp_1 | 70 % | 74 % | 81.5 x 81.5 | 0 | 0 | yes | 1:14 |
+| sky130_fd_sc_hd__dfbbp_1 | 75 % | 79 % | 78.9 x 78.9 | 0 | 0 | yes | 1:14 |
+
+On the same layout without the landings, global routing closed at both utilisations, but detailed routing still had 108 violations at 70 % and 244 at 75 % when the runs were stopped after 31 and 26 iterations, all on met1 at Q and Q_N. The cell before the repair stopped in global routing with GRT-0116 at both utilisations (1 and 6 overflows).
