@@ -8,6 +8,8 @@ import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
+from study import write_record
+
 CORNERS = {"tt": ("tt", 1.8, 25), "ss": ("ss", 1.6, 100)}
 RAMP = 80e-12 / 0.6
 SETTLED = 3e-9
@@ -169,9 +171,7 @@ def main(argv):
             f" {arguments.low_tt} ns (tt) and {arguments.low_ss} ns (ss)"] + lines
     print("\n".join(text))
     if arguments.record:
-        with open(arguments.record, "w") as handle:
-            handle.write("written by benches/tffpc_study/extracted_widths.py\n")
-            handle.write("python3 " + " ".join(sys.argv) + "\n\n" + "\n".join(text) + "\n")
+        write_record(arguments.record, "extracted_widths.py", text)
     return 0
 
 

@@ -8,6 +8,8 @@ import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
+from study import write_record
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 CORNERS = {"tt": ("tt", 1.8, 25), "ss": ("ss", 1.6, 100)}
@@ -377,9 +379,7 @@ def main(argv):
         return 1
     print("\n".join(lines))
     if arguments.record:
-        with open(arguments.record, "w") as handle:
-            handle.write("written by benches/tffpc_study/history.py\n")
-            handle.write("python3 " + " ".join(sys.argv) + "\n\n" + "\n".join(lines) + "\n")
+        write_record(arguments.record, "history.py", lines)
     return 0
 
 

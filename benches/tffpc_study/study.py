@@ -280,6 +280,13 @@ def study(candidates=None):
         return {corner: parse(run_deck(decks[corner], corner), corner) for corner in CORNERS}
 
 
+def write_record(path, script, lines):
+    """The output of a study script, after the command that made it."""
+    with open(path, "w") as handle:
+        handle.write(f"written by benches/tffpc_study/{script}\n")
+        handle.write("python3 " + " ".join(sys.argv) + "\n\n" + "\n".join(lines) + "\n")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="run the udm_tffpc_1 schematic study at tt and ss and judge every bench")
     parser.add_argument("--candidates", help="run the decks on this file instead of candidates.sp")
@@ -293,9 +300,7 @@ def main(argv):
         return 1
     print("\n".join(lines))
     if arguments.record:
-        with open(arguments.record, "w") as handle:
-            handle.write("written by benches/tffpc_study/study.py\n")
-            handle.write("python3 " + " ".join(sys.argv) + "\n\n" + "\n".join(lines) + "\n")
+        write_record(arguments.record, "study.py", lines)
     return 0
 
 
