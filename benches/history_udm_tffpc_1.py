@@ -138,8 +138,8 @@ def interpolate(index, values, point, what):
     return values[k] + share * (values[k + 1] - values[k])
 
 
-def pulse_widths(text, cell, pin, slew_ns):
-    """Least high and low widths of the pin in ns, from its min_pulse_width tables at the slew."""
+def library_cell(text, cell):
+    """The cell's group in a library whose time unit and slew thresholds the benches take."""
     libraries = group_bodies(text, "library")
     if len(libraries) != 1:
         raise BenchError(f"{len(libraries)} library groups, not one")
@@ -152,17 +152,28 @@ def pulse_widths(text, cell, pin, slew_ns):
     cells = group_bodies(libraries[0], "cell", cell)
     if len(cells) != 1:
         raise BenchError(f"the library has {len(cells)} cells {cell}, not one")
-    pins = group_bodies(cells[0], "pin", pin)
+    return cells[0]
+
+
+def timing_group(body, cell, pin, kind, related=None):
+    """The one timing group of the pin of that timing_type (and related_pin, where given)."""
+    pins = group_bodies(body, "pin", pin)
     if len(pins) != 1:
         raise BenchError(f"{cell} has {len(pins)} pins {pin}, not one")
     timings = [timing for timing in group_bodies(pins[0], "timing")
-               if attribute(timing, "timing_type") == "min_pulse_width"]
+               if attribute(timing, "timing_type") == kind and related in (None, attribute(timing, "related_pin"))]
     if len(timings) != 1:
-        raise BenchError(f"pin {pin} of {cell} has {len(timings)} min_pulse_width groups, not one")
+        raise BenchError(f"pin {pin} of {cell} has {len(timings)} {kind} groups, not one")
+    return timings[0]
+
+
+def pulse_widths(text, cell, pin, slew_ns):
+    """Least high and low widths of the pin in ns, from its min_pulse_width tables at the slew."""
+    timing = timing_group(library_cell(text, cell), cell, pin, "min_pulse_width")
     widths = {}
     for key, phase in (("rise_constraint", "high"), ("fall_constraint", "low")):
         what = f"{cell} {pin} min_pulse_width {key}"
-        tables = group_bodies(timings[0], key)
+        tables = group_bodies(timing, key)
         if len(tables) != 1:
             raise BenchError(f"{what}: {len(tables)} tables, not one")
         widths[phase] = interpolate(*table(tables[0], what), slew_ns, what)
@@ -194,7 +205,8 @@ def corner_libraries(config, corner):
     return paths
 
 
-def shortest_phases(config, corner):
+def cell_library(config, corner):
+    """The text, without comments, of the corner's one lib file that holds the cell."""
     holding = []
     for path in corner_libraries(config, corner):
         text = without_comments(Path(path).read_text())
@@ -202,7 +214,11 @@ def shortest_phases(config, corner):
             holding.append(text)
     if len(holding) != 1:
         raise BenchError(f"{len(holding)} lib files of corner {corner} hold {CELL}, not one")
-    return pulse_widths(holding[0], CELL, "CLK", SLEW_NS)
+    return holding[0]
+
+
+def shortest_phases(config, corner):
+    return pulse_widths(cell_library(config, corner), CELL, "CLK", SLEW_NS)
 
 
 # clock waves

@@ -7,9 +7,12 @@ Each cell has two benches, plain ngspice decks that `signoff run` simulates at t
 | balance_CELL | rise_P_ps, fall_P_ps and imbalance_P_pct for each input P, and imbalance_pct, the worst input |
 | compare_CELL | the same for the cell and, as kit_*, for its nearest kit cell, with mean_P_ps and energy_P_fj for each input, the worst mean_ps and energy_fj of each cell, delay_ratio and energy_ratio |
 | history_udm_tffpc_1 | low_min_ps and high_min_ps from the Liberty, each output edge's delay after a settled clock (settled_q_rise_ps and the like) and in three short cases (short_low_, short_high_ and fastest_), history_pct, the toggle limits toggle_ghz and kit_toggle_ghz with toggle_ratio, and the CLK capacitances clk_capacitance_ff and kit_clk_capacitance_ff with clk_capacitance_ratio |
+| release_udm_tffpc_1 | the corner Liberty's min_pulse_width, recovery_rising and removal_rising of PRE_B and CLR_B at the tables' middle slew (preset_width_ps, clear_recovery_ps and the like), and Q in each case as a share of the supply (preset_recovery_q, clear_recovery_q, preset_removal_q) |
 | tff_pair | clock_mhz, first_mhz and second_mhz, the periods clock_period_ps, first_period_ps and second_period_ps, first_ratio (first stage over clock) and second_ratio (second stage over first) |
 
 udm_tffpc_1 is clocked instead: CLK carries the ramp, Q and Q_N each carry 10 fF, and the cell is cleared first and then clocked twice, so each output rises and falls once. Its benches print rise_q_ps, fall_q_ps, imbalance_q_pct and the same for q_n, and the compare bench measures sky130_fd_sc_hd__dfbbp_1 with D on Q_N beside it. A flip-flop's energy per output transition is the supply energy over two CLK cycles, in which Q rises and falls once, plus the CLK driver's charge on both rising edges, halved. history_udm_tffpc_1 is a command bench, benches/history_udm_tffpc_1.py, because the shortest legal clock phases come from the corner's Liberty. It writes its own decks around $SIGNOFF_NETLIST, which holds both udm_tffpc_1 and the kit's sky130_fd_sc_hd__dfbbp_1 extracted from their layouts, and doc/spec.rst gives its cases. tffpc_async asserts PRE_B, CLR_B and both together with CLK held low and then held high, and prints each output's level during and after every assertion (q_preset_clk_high_v and the like), which the tffpc_* rows bound.
+
+release_udm_tffpc_1 is a command bench, benches/release_udm_tffpc_1.py, which reads its limits from the corner's Liberty as the history bench does. It holds three udm_tffpc_1, one for each case. In each, the other pin sets the other state and is released at 0.2 ns, and the pin is pulled low at 3 ns for its min_pulse_width and released at its recovery_rising before CLK (PRE_B and CLR_B), or for 1.4 times its min_pulse_width and released at its removal_rising after CLK (PRE_B). CLK rises once. Every edge is a straight ramp of the tables' middle slew, 0.1224745 ns from 20 % to 80 %, the offsets are taken between 50 % points, and Q and Q_N carry 10 fF. Q is read 2.5 ns after the later of the release and the CLK edge, and the release_* rows require the edge taken after each recovery (Q low after the preset, high after the clear) and ignored after the removal (Q high).
 
 A multi-input cell switches one input at a time while the others are high, each in its own window that starts after the output has settled. In a compare bench the two cells have separate supplies and input sources, so that each cell's supply charge and input charge are integrated apart. The kit cell is instantiated by name, and signoff supplies it extracted from the kit's own layout.
 
