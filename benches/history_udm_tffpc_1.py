@@ -396,6 +396,21 @@ def check_log(text, log):
         raise BenchError(f"ngspice: {bad[0]}; see {log}")
 
 
+def batch(folder, name, lines):
+    """Runs the deck NAME.sp of these lines in ngspice's batch mode and returns its log, NAME.log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=environment(folder))
+    text = log.read_text(errors="replace")
+    check_log(text, log)
+    if done.returncode:
+        raise BenchError(f"ngspice ended with {done.returncode}; see {log}")
+    return text
+
+
 def delay_run(folder, header, netlist, vdd, widths):
     """Delays of the cell in ps by case and edge, the CLK capacitance of both cells in fF, and the faults."""
     middles, stop, cases = history_clock(widths)
@@ -419,16 +434,8 @@ def delay_run(folder, header, netlist, vdd, widths):
                          f"from={rise - RAMP / 2 - CHARGE_MARGIN:.10g} to={fall - RAMP / 2 - CHARGE_MARGIN:.10g}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata delays.txt " + " ".join(wave_names()), "quit", ".endc", ".end"]
-    deck = folder / "delays.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    text = batch(folder, "delays", lines)
     log = folder / "delays.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=environment(folder))
-    text = log.read_text(errors="replace")
-    check_log(text, log)
-    if done.returncode:
-        raise BenchError(f"ngspice ended with {done.returncode}; see {log}")
     values = {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s",
                                                                text + "\n")}
     time, waves = read_waves(folder / "delays.txt", wave_names())
@@ -559,11 +566,14 @@ def figures(widths, delays, capacitance, toggle):
     return found
 
 
+def signoff_run():
+    """The corner, supply, run folder, model header and netlist that signoff gives a command bench."""
+    return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
+            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
 def main(config):
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner, vdd, folder, header, netlist = signoff_run()
     widths = shortest_phases(config, corner)
     spice_init(folder)
     delays, capacitance, faults = delay_run(folder, header, netlist, vdd, widths)

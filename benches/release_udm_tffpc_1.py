@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -141,15 +139,7 @@ def run(folder, header, netlist, vdd, limits):
     stop = max(reads.values()) + 0.1e-9
     lines += [f".tran 1p {stop:.10g} 0 {MOST_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata levels.txt " + " ".join(wave_names()), "quit", ".endc", ".end"]
-    deck = folder / "release.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = folder / "release.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=history.environment(folder))
-    history.check_log(log.read_text(errors="replace"), log)
-    if done.returncode:
-        raise BenchError(f"ngspice ended with {done.returncode}; see {log}")
+    history.batch(folder, "release", lines)
     time, waves = history.read_waves(folder / "levels.txt", wave_names())
     if time[-1] < stop * (1 - 1e-6):
         raise BenchError(f"the run ends at {time[-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
@@ -167,10 +157,7 @@ def figures(limits, levels):
 
 
 def main(config):
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner, vdd, folder, header, netlist = history.signoff_run()
     limits = release_limits(history.cell_library(config, corner))
     history.spice_init(folder)
     levels = run(folder, header, netlist, vdd, limits)

@@ -173,7 +173,7 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - A second stage y on s (n 0.65 um, p 0.50 um) drives only the Q_N inverter and the inner copy, and sf drives only the slave keeper.
      - compare_udm_tffpc_1 in sign-off gives 0.91 times dfbbp_1's delay at tt and 0.89 times at ss (row delay_udm_tffpc_1), and the records udm_tffpc_1_extracted_drawings.txt and udm_tffpc_1_extracted_y.txt give each drawing and width tried.
    * - R45
-     - Preset and clear now reach Q_N through s and y, one stage more than before, and clear reaches Q through the slave. In the Verilog model, whose delays come from the tt Liberty at the 80 ps ramp, Q_N rises 0.798 ns after CLR_B falls (0.347 ns before), Q falls 0.742 ns after it (0.634 ns), and Q_N falls 0.524 ns and rises 0.686 ns from PRE_B (0.283 and 0.226 ns).
+     - Preset and clear now reach Q_N through s and y, one stage more than before, and clear reaches Q through the slave. In the Verilog model, whose delays come from the tt Liberty at the 80 ps ramp, Q_N rises 0.798 ns after CLR_B falls (0.347 ns before), Q falls 0.742 ns after it (0.634 ns), and Q_N falls 0.515 ns and rises 0.686 ns from PRE_B (0.283 and 0.226 ns).
      - minor
      - None. The monitor's dividers are cleared by rst_b and held, and the wake interlock of R18 waits for div1 edges, so neither depends on the speed of the clear.
      - Sign-off's arcs check compares the PRE_B and CLR_B arcs of the Liberty with ngspice on the extracted cell at tt and ss, all but PRE_B to Q falling and PRE_B to Q_N rising, which no allowed input sequence shows.
@@ -191,9 +191,14 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - CLR_B released up to 100 ps after a rising CLK edge at ss still lets that edge toggle Q, because CLR_B enters the master AOI directly while the master keeper has not yet written m. The clear therefore has a positive removal time.
      - none found
      - None. The characteriser searches the removal time on both sides of the edge.
-     - The ss Liberty gives CLR_B a removal_rising time of 0.19 to 0.29 ns at CLK and CLR_B slews of 0.01 and 0.12 ns, above the review's 100 to 125 ps, and sign-off's arcs check passes at tt and ss.
+     - The ss Liberty gives CLR_B a removal_rising time of 0.18 to 0.27 ns at CLK and CLR_B slews of 0.01 and 0.12 ns, above the review's 100 to 125 ps, and sign-off's arcs check passes the removal at tt and ss.
    * - R49
      - The outputs are balanced at the measurement point only. With 100 fF on Q at ss on the schematic, Q rises in 1954 ps and falls in 893 ps, because the Q inverter's p device (0.64 um) is kept narrow to balance the slave's late fall at 10 fF. A load on either output leaves the other output and the master unchanged.
      - minor
      - None. The Liberty's delay tables carry the skew at every load, and the specification judges balance at 10 fF.
-     - The liberty and arcs checks of sign-off pass at tt and ss. No bench of the project judges the balance away from 10 fF.
+     - Sign-off's liberty check and the delay and slew items of its arcs check pass at tt and ss. No bench of the project judges the balance away from 10 fF.
+   * - R50
+     - After a legal PRE_B or CLR_B pulse the master was unsettled, so the Liberty's recovery was optimistic.
+     - serious
+     - Recovery and removal take the worst of six pin histories; mf's m device stands at VPWR.
+     - Rows release_*_udm_tffpc_1, tt and ss.

@@ -134,14 +134,14 @@ MACRO udm_tffpc_1
       RECT 10.415 0.505 10.585 0.585 ;
       RECT 11.035 0.505 11.205 0.715 ;
       RECT 3.815 0.715 5.750 0.885 ;
-      RECT 11.035 0.715 12.970 0.885 ;
+      RECT 11.035 0.715 12.490 0.885 ;
       RECT 13.965 0.715 14.955 0.885 ;
       RECT 2.170 0.785 2.340 1.325 ;
       RECT 13.280 0.785 13.450 1.395 ;
       RECT 3.815 0.885 3.985 1.395 ;
       RECT 5.580 0.885 5.750 2.375 ;
       RECT 11.035 0.885 11.205 2.375 ;
-      RECT 12.800 0.885 12.970 1.395 ;
+      RECT 12.320 0.885 12.490 1.395 ;
       RECT 13.965 0.885 14.135 1.395 ;
       RECT 14.785 0.885 14.955 2.375 ;
       RECT 5.920 0.985 6.090 1.145 ;
@@ -153,7 +153,7 @@ MACRO udm_tffpc_1
       RECT 4.295 1.065 4.465 1.395 ;
       RECT 4.775 1.065 4.945 1.565 ;
       RECT 11.840 1.065 12.010 1.565 ;
-      RECT 12.320 1.065 12.490 1.395 ;
+      RECT 12.800 1.065 12.970 1.395 ;
       RECT 14.445 1.065 14.615 1.970 ;
       RECT 0.515 1.075 1.320 1.245 ;
       RECT 5.920 1.145 6.215 1.315 ;
@@ -186,10 +186,10 @@ MACRO udm_tffpc_1
       RECT 6.725 0.440 13.850 0.580 ;
       RECT 6.725 0.580 7.015 0.625 ;
       RECT 13.560 0.580 13.850 0.610 ;
-      RECT 12.260 1.115 12.550 1.160 ;
+      RECT 12.740 1.115 13.030 1.160 ;
       RECT 13.905 1.115 14.195 1.160 ;
-      RECT 12.260 1.160 14.195 1.300 ;
-      RECT 12.260 1.300 12.550 1.345 ;
+      RECT 12.740 1.160 14.195 1.300 ;
+      RECT 12.740 1.300 13.030 1.345 ;
       RECT 13.905 1.300 14.195 1.345 ;
       RECT 0.115 1.445 0.405 1.490 ;
       RECT 5.180 1.445 5.470 1.490 ;

@@ -23,8 +23,8 @@ XMP3 qn clkp m VPB sky130_fd_pr__pfet_01v8_hvt w={wpt} l=0.15
 XMN4 mf pre VGND VNB sky130_fd_pr__nfet_01v8 w={wna} l=0.15
 XMN5 mf CLR_B ma VNB sky130_fd_pr__nfet_01v8 w={wna} l=0.15
 XMN6 ma m VGND VNB sky130_fd_pr__nfet_01v8 w={wna} l=0.15
-XMP4 mb pre VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15
-XMP5 mf m mb VPB sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15
+XMP4 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15
+XMP5 mf pre mb VPB sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15
 XMP6 mf CLR_B mc2 VPB sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15
 XMP7 mc2 pre VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15
 XMN7 m clkp mc VNB sky130_fd_pr__nfet_01v8 w={wnk} l=0.15

@@ -234,8 +234,8 @@ Cell udm_tffpc_1()
                  {"clkp", "clkp", 60, "clkp", pad_high, keeper_n, pass_p},
                  {"", "clkn", lean, "clkn", pad_keeper, 0, keeper_p},
                  {"mf", "mf", 40, "mf", pad_mid, keeper_n, keeper_p},
-                 {"", "pre", 40, "pre", pad_mid, 0, forward_p},
-                 {"m", "m", 0, "m", pad_mid},
+                 {"m", "m", 40, "m", pad_mid},
+                 {"", "pre", 0, "pre", pad_mid, 0, forward_p},
                  {"CLR_B", "CLR_B", 0, "CLR_B", pad_mid},
                  {"pre", "pre", 85, "pre", pad_mid},
                  {"PRE_B", "PRE_B", 0, "PRE_B", pad_mid, control_n, control_p}};
@@ -321,7 +321,7 @@ Cell udm_tffpc_1()
         const Coord riser = master.contact_x[4];
         li_box(cell, n.x0, n.y0 + li_cut_end, riser + cut / 2, n.y1 - li_cut_end, "m");
         li_box(cell, riser - cut / 2, n.y0 + li_cut_end, riser + cut / 2, p.y1, "m");
-        const Rect& pad = mp[7];
+        const Rect& pad = mp[6];
         li_box(cell, riser - cut / 2, under, pad.x1, under + cut, "m");
         li_box(cell, pad.x0, under, pad.x1, pad.y0 + cut, "m");
     }
@@ -329,9 +329,9 @@ Cell udm_tffpc_1()
     // pre: both gates on t2, and under the PRE_B contact to the inverter's strap
     {
         const Rect& pad = mp[9];
-        drop(cell, centre(mp[6]), t2, "pre");
+        drop(cell, centre(mp[7]), t2, "pre");
         drop(cell, centre(pad), t2, "pre");
-        met1(cell, {{centre(mp[6]), t2}, {centre(pad), t2}}, "pre");
+        met1(cell, {{centre(mp[7]), t2}, {centre(pad), t2}}, "pre");
         const Rect& strap = master.n_strips[11];
         li_box(cell, pad.x0, under, pad.x1, pad.y0 + cut, "pre");
         li_box(cell, pad.x0, under, strap.x1, under + cut, "pre");

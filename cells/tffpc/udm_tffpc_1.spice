@@ -12,12 +12,13 @@ XMP2 clr CLR_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master: transmission gate from the inner copy of Q_N, open while CLK is low
 XMN3 qn clkn m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP3 qn clkp m VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-* master forward gate mf = !(pre | CLR_B & m), pre split over the two p branches
+* master forward gate mf = !(pre | CLR_B & m), pre split over the two p branches; the m device stands at
+* VPWR, so that mb is driven high once m falls under a preset instead of floating until PRE_B rises
 XMN4 mf pre VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN5 mf CLR_B ma VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN6 ma m VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP4 mb pre VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XMP5 mf m mb VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP4 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP5 mf pre mb VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XMP6 mf CLR_B mc2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XMP7 mc2 pre VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 * master keeper, on while CLK is high

@@ -62,18 +62,19 @@ module udm_tffpc_1 (
     reg notifier;
 
     specify
-        (posedge CLK => (Q : IQN)) = (0.438, 0.435);
-        (PRE_B -=> Q) = (0.473, 0.630);
+        (posedge CLK => (Q : IQN)) = (0.438, 0.436);
+        (PRE_B -=> Q) = (0.464, 0.630);
         (negedge CLR_B => (Q +: CLR_B)) = 0.742;
-        (posedge CLK => (Q_N : IQN)) = (0.491, 0.489);
-        (PRE_B +=> Q_N) = (0.686, 0.524);
+        (posedge CLK => (Q_N : IQN)) = (0.492, 0.489);
+        (PRE_B +=> Q_N) = (0.686, 0.515);
         (negedge CLR_B => (Q_N -: CLR_B)) = 0.798;
         $width(posedge CLK, 0.323, 0, notifier);
         $width(negedge CLK, 0.567, 0, notifier);
-        $recrem(posedge PRE_B, posedge CLK, 0.086, -0.081, notifier);
+        $recrem(posedge PRE_B, posedge CLK, 0.140, -0.037, notifier);
         $width(negedge PRE_B, 0.323, 0, notifier);
-        $recrem(posedge CLR_B, posedge CLK, -0.141, 0.153, notifier);
-        $width(negedge CLR_B, 0.474, 0, notifier);
+        $recovery(posedge CLR_B, posedge CLK, 0.238, notifier);
+        $removal(posedge CLR_B, posedge CLK, 0.141, notifier);
+        $width(negedge CLR_B, 0.516, 0, notifier);
     endspecify
 `endif
 

@@ -89,3 +89,34 @@ def test_resolution_is_relative_above_its_floor():
     assert search.resolution(1e-9, ABSOLUTE, RELATIVE) == pytest.approx(1e-10)
     assert search.resolution(-1e-9, ABSOLUTE, RELATIVE) == pytest.approx(1e-10)
     assert search.resolution(1e-12, ABSOLUTE, RELATIVE) == ABSOLUTE
+
+
+# a value to hold, searched upwards where it fails
+
+def test_value_that_passes_takes_one_trial():
+    found = search.at_least(lambda value: value >= 40e-12, 40e-12, 50e-12, 3e-9, ABSOLUTE, RELATIVE, MOST)
+    assert found.passing == 40e-12 and found.failing is None
+    assert found.steps == 1
+
+
+def test_value_just_short_of_the_edge_is_raised_past_it():
+    calls = []
+
+    def passes(value):
+        calls.append(value)
+        return value >= 40e-12
+
+    found = search.at_least(passes, 39.9e-12, 50e-12, 3e-9, ABSOLUTE, RELATIVE, MOST)
+    assert found.failing < 40e-12 <= found.passing
+    assert found.failing >= 39.9e-12
+    assert found.steps == len(calls) and calls[0] == 39.9e-12
+
+
+def test_value_that_never_passes():
+    with pytest.raises(search.SearchError, match="never passes up to 3e-09"):
+        search.at_least(lambda value: value >= 4e-9, 0.0, 50e-12, 3e-9, ABSOLUTE, RELATIVE, MOST)
+
+
+def test_failed_value_counts_against_the_step_bound():
+    with pytest.raises(search.SearchError, match="no edge within 2 trials"):
+        search.at_least(lambda value: value >= 1e-9, 0.0, 50e-12, 3e-9, ABSOLUTE, RELATIVE, 2)

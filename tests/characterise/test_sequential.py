@@ -98,6 +98,26 @@ def wave(trial, pin):
     return np.array(trial.waves[pin])
 
 
+@pytest.mark.parametrize("kind, lead", [("recovery", 0.1e-9), ("removal", -0.1e-9)])
+@pytest.mark.parametrize("length", [0.4e-9, 0.1e-9])
+def test_release_after_a_pulse(spec, kind, lead, length):
+    work = sequential.Characteriser(spec, TT, runner=None)
+    slew = cells.SLEWS_NS[3]
+    ramp = slew * 1e-9 / 0.6
+    trial = work.recovery_trial("PRE_B", kind, slew, slew, 0.1e-9, length)
+    clear, pin, clock = wave(trial, "CLR_B"), wave(trial, "PRE_B"), wave(trial, "CLK")
+    # the clear sets the other state and is released before the pulse
+    assert clear[0, 1] == 0.0 and clear[-1, 1] == 1.0 and clear[-1, 0] < pin[1, 0]
+    times = np.linspace(pin[0, 0], pin[-1, 0], 400001)
+    level = np.interp(times, pin[:, 0], pin[:, 1])
+    below = times[level < 0.5]
+    assert below[-1] - below[0] == pytest.approx(length, abs=2e-14)
+    assert level[-1] == 1.0
+    clock_middle = clock[1, 0] + ramp / 2
+    assert clock_middle - below[-1] == pytest.approx(lead, abs=2e-14)
+    assert trial.q_end == (0 if kind == "recovery" else 1)
+
+
 def test_recovery_and_removal_offsets(spec):
     work = sequential.Characteriser(spec, TT, runner=None)
     slew = cells.SLEWS_NS[3]
@@ -131,10 +151,12 @@ def test_pulse_width_between_half_crossings(spec, width):
 class FakeWork:
     """Stands in for the ngspice runs: every figure is given by the test."""
 
-    def __init__(self, spec, delays=None, widths=None):
+    def __init__(self, spec, delays=None, widths=None, releases=None):
         self.spec, self.ff, self.corner, self.step_scale = spec, spec.ff, TT, 1.0
         self.delays = delays or {}
         self.widths = widths or {}
+        self.releases = releases or {}
+        self.histories = []
 
     def pin_point(self, i):
         return {(pin, kind): {"energy": 0.001, "capacitance": 0.002}
@@ -163,11 +185,27 @@ class FakeWork:
     def settled_delays(self, pin, high, side, slew):
         return {"Q": 0.3, "Q_N": 0.3}
 
+    def release(self, what):
+        """Boundary of a recovery or removal search, by pin, kind and history, the last words of what."""
+        kind, _, pin = what.split(",")[0].split()
+        history = what.split(", ")[-1]
+        self.histories.append((pin, kind, history))
+        return self.releases.get((pin, kind, history), 0.1e-9)
+
     def find(self, make, guess, width, lowest, highest, what, settled=None, limit=None):
-        clock = int(re.search(r"(?:CLK=|state )(\d)", what).group(1)) if "pulse" in what else 0
-        pin = what.split(" pulse of ")[1].split()[0] if "pulse" in what else what.split()[2].rstrip(",")
-        value = self.widths.get((pin, clock), 0.1e-9)
+        if " pulse of " not in what:
+            value = self.release(what)
+        else:
+            clock = int(re.search(r"(?:CLK=|state )(\d)", what).group(1))
+            pin = what.split(" pulse of ")[1].split()[0]
+            value = self.widths.get((pin, clock), 0.1e-9)
         return search.Edge(value - 1e-12, value, [(value - 1e-12, False), (value, True)])
+
+    def find_above(self, make, value, highest, what):
+        edge = self.release(what)
+        if edge <= value:
+            return search.Edge(None, value, [(value, True)])
+        return search.Edge(value, edge, [(value, False), (edge, True)])
 
 
 @pytest.mark.parametrize("slow_clock", [0, 1])
@@ -207,6 +245,46 @@ def test_widest_state_of_the_clock_pulse(spec, wide_state):
     assert width["rise_constraint"] == pytest.approx([0.25] * 3)
     assert width["fall_constraint"] == pytest.approx([0.25] * 3)
     assert width["rise_constraint_side"] == [wide_state] * 3
+
+
+@pytest.mark.parametrize("kind, worse, better", [
+    ("recovery", "settled", "1 x min_pulse_width"), ("recovery", "1 x min_pulse_width", "settled"),
+    ("removal", "long", "3 x min_pulse_width"), ("removal", "3 x min_pulse_width", "long")])
+def test_worst_history_of_a_release(spec, kind, worse, better):
+    releases = {("PRE_B", kind, worse): 0.25e-9, ("PRE_B", kind, better): 0.2e-9}
+    work = FakeWork(spec, releases=releases)
+    constraints = sequential.constraints_part(work)
+    [table] = [item for item in constraints if item["pin"] == "PRE_B" and item["type"] == f"{kind}_rising"]
+    assert np.array(table["rise_constraint"]) == pytest.approx(np.full((3, 3), 0.25))
+    assert table["rise_constraint_history"] == [[worse] * 3] * 3
+    # every point tries the six histories, the likely worst first
+    tried = [history for pin, each, history in work.histories if (pin, each) == ("PRE_B", kind)]
+    assert len(tried) == 9 * 6
+    assert tried[0] == ("1 x min_pulse_width" if kind == "recovery" else "long")
+
+
+def test_release_after_a_pulse_of_each_least_width(spec):
+    widths = {("PRE_B", 0): 0.3e-9, ("PRE_B", 1): 0.2e-9}
+    lengths = []
+
+    class Recorder(FakeWork):
+        def recovery_trial(self, pin, kind, clock_slew, pin_slew, offset, length=None):
+            lengths.append((pin, kind, length))
+
+        def find_above(self, make, value, highest, what):
+            make(value)
+            return super().find_above(make, value, highest, what)
+
+    sequential.constraints_part(Recorder(spec, widths=widths))
+    pulses = sorted({length for pin, kind, length in lengths if pin == "PRE_B" and length is not None})
+    assert pulses[:4] == pytest.approx([0.3e-9, 0.45e-9, 0.6e-9, 0.9e-9])
+    assert len(lengths) == 4 * 9 * 5
+
+
+def test_release_without_a_pulse_width_is_refused(spec):
+    work = FakeWork(spec)
+    with pytest.raises(sequential.CharacteriseError, match="no pulse width of PRE_B at slew 1.5 ns"):
+        sequential.release_table(work, "PRE_B", "recovery", [0.01, 0.1224745, 1.5], {0.01: 0.3, 0.1224745: 0.3})
 
 
 def test_constraint_tables(spec):
@@ -320,7 +398,7 @@ done
 
 
 @pytest.mark.parametrize("part, named", [("arcs", "own energy of the inputs, slew 0.1224745 ns"),
-                                         ("constraints", "recovery of PRE_B against rising CLK, CLK slew 0.01 ns")])
+                                         ("constraints", "long high pulse of CLK from state 0, slew 0.01 ns")])
 def test_garbled_line_stops_the_job(tmp_path, config, library, cases, model_root, part, named):
     folder = tmp_path / "bin"
     folder.mkdir()

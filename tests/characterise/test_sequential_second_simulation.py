@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -21,6 +22,7 @@ RELATIVE = 0.01
 # the table's value is the passing end of a bracket of 10 % of itself
 SHARE = 0.12
 FLOOR_NS = 0.002
+FIGURES = ROOT / "build" / "characterise" / "tt" / "udm_tffpc_1.constraints.json"
 
 
 def close(table, fine):
@@ -57,6 +59,12 @@ def constraint(cell, pin, kind, key):
     return [liberty.numbers(line) for line in values]
 
 
+def pulse_width(cell, pin):
+    [group] = cell.find("pin", pin)
+    [timing] = [timing for timing in group.find("timing") if timing.attributes["timing_type"] == "min_pulse_width"]
+    return liberty.numbers(timing.find("fall_constraint")[0].complex["values"][0][0])
+
+
 def fine_edge(work, make, guess, settled=None):
     found = search.edge(lambda value: work.judge(make(value), settled), guess, 20e-12, -3e-9, 3e-9, ABSOLUTE,
                         RELATIVE, 40)
@@ -67,11 +75,26 @@ def test_recovery_of_the_preset(work, cell):
     slew = cells.SLEWS_NS[sequential.CONSTRAINT_SLEWS[SLEW_INDEX]]
     table = constraint(cell, "PRE_B", "recovery_rising", "rise_constraint")[SLEW_INDEX][SLEW_INDEX]
     removal = constraint(cell, "PRE_B", "removal_rising", "rise_constraint")[SLEW_INDEX][SLEW_INDEX]
-    fine = fine_edge(work, lambda offset: work.recovery_trial("PRE_B", "recovery", slew, slew, offset), table * 1e-9)
-    print(f"PRE_B recovery at tt, {slew} ns: table {table:.4f} ns, finer search {fine:.4f} ns, removal {removal:.4f} ns")
+    least = pulse_width(cell, "PRE_B")[SLEW_INDEX]
+    # the characteriser's figures name the history that set the point, which is searched again here
+    figures = json.loads(FIGURES.read_text())
+    [entry] = [item for item in figures["constraints"]
+               if (item["pin"], item["type"]) == ("PRE_B", "recovery_rising")]
+    worst = entry["rise_constraint_history"][SLEW_INDEX][SLEW_INDEX]
+    candidates = dict(sequential.histories(least, slew))
+
+    def make(length):
+        return lambda offset: work.recovery_trial("PRE_B", "recovery", slew, slew, offset, length)
+
+    fine = fine_edge(work, make(candidates[worst]), table * 1e-9)
+    print(f"PRE_B recovery at tt, {slew} ns: table {table:.4f} ns, finer search after the history {worst!r} "
+          f"{fine:.4f} ns, removal {removal:.4f} ns")
     assert close(table, fine)
     # a removal table in place of the recovery table would be caught
     assert not close(removal, fine)
+    # and the table holds after every other history
+    for name, length in candidates.items():
+        assert work.judge(make(length)(table * 1e-9)), name
 
 
 def test_clock_low_pulse(work, cell):

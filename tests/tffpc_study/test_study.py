@@ -178,8 +178,8 @@ def test_the_parametric_copy_has_the_schematic_devices():
 # one figure of the study against a tenth of its time step
 
 CHECKED = "c1"  # the schematic's sizes
-# the step changes this figure by under 0.1 ps; 0.5 % still fails a doubled delay or a rise taken for a fall
-TOLERANCE = 0.005
+# the step changes this figure by under 0.1 ps; 0.2 % still fails a doubled delay or a rise taken for a fall
+TOLERANCE = 0.002
 
 
 def test_a_study_figure_holds_at_a_tenth_of_the_step(tmp_path):

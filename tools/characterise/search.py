@@ -35,14 +35,16 @@ def resolution(value, absolute, relative):
     return max(absolute, relative * abs(value))
 
 
-def edge(passes, guess, width, lowest, highest, absolute, relative, most_steps):
+def edge(passes, guess, width, lowest, highest, absolute, relative, most_steps, failed=None):
     """Least value that passes, for a trial that fails below some edge and passes above it.
 
     The search tries guess + width and guess - width, doubles the width until the two ends fail
     and pass, and then halves the bracket until it is no wider than the resolution at its
     passing end. Every call of passes is one trial, and more than most_steps of them is an error,
-    as is an end that never fails or never passes between lowest and highest."""
-    trials = []
+    as is an end that never fails or never passes between lowest and highest. A value that has
+    already failed (failed) counts as the first trial, and the search then widens upwards from it
+    alone."""
+    trials = [] if failed is None else [(failed, False)]
 
     def trial(value):
         if len(trials) >= most_steps:
@@ -61,7 +63,9 @@ def edge(passes, guess, width, lowest, highest, absolute, relative, most_steps):
     if not lowest <= guess <= highest or width <= 0:
         raise SearchError(f"guess {guess:.6g} and width {width:.6g} do not lie within {lowest:.6g} to {highest:.6g}")
 
-    failing = None
+    failing = failed
+    if failed is not None:
+        guess = failed
     high = min(guess + width, highest)
     step = width
     while not trial(high):
@@ -91,3 +95,11 @@ def edge(passes, guess, width, lowest, highest, absolute, relative, most_steps):
     found = Edge(low, high, trials)
     found.verify(absolute, relative)
     return found
+
+
+def at_least(passes, value, width, highest, absolute, relative, most_steps):
+    """value itself where a trial there passes, or else the least value above it that passes, found
+    as by edge() with value as the failing end. The result's failing end is None where value passed."""
+    if passes(value):
+        return Edge(None, value, [(value, True)])
+    return edge(passes, value, width, value, highest, absolute, relative, most_steps, failed=value)

@@ -36,6 +36,13 @@ DEGRADE_PCT = 4
 # in the fastest clock that both widths allow, whose delays carry the push-out of both
 HIGH_DEGRADE_PCT = DEGRADE_PCT / 2
 LONG_PULSE = 5e-9
+# a recovery or removal holds after each of these histories of the pin: asserted from the operating point
+# on, and asserted from the other state for the min_pulse_width times each factor and for a long pulse,
+# because the master settles only some time after the outputs, and the table takes the worst
+PULSE_FACTORS = (1, 1.5, 2, 3)
+SETTLED = "settled"
+LONG = "long"
+RELEASE_STEP = 50e-12
 ABSOLUTE_RESOLUTION = 0.5e-12
 RELATIVE_RESOLUTION = 0.1
 MOST_STEPS = 24
@@ -218,6 +225,18 @@ def last_crossing(t, value, level, direction, after, before):
 
 def longest(slew_ns):
     return LONG_PULSE + 2 * ramp_of(slew_ns)
+
+
+def pulse_points(begin, width, ramp, high):
+    """A pulse from begin of the given width between its 50 % crossings, high or low; a pulse narrower
+    than its ramp is a triangle with the same slopes. Its 50 % crossings are at begin + ramp / 2 and
+    width after that."""
+    base = float(not high)
+    if width >= ramp:
+        return [(begin, base), (begin + ramp, 1 - base), (begin + width, 1 - base), (begin + width + ramp, base)]
+    rise = (width + ramp) / 2
+    peak = rise / ramp
+    return [(begin, base), (begin + rise, peak if high else 1 - peak), (begin + 2 * rise, base)]
 
 
 def check_settled(spec, corner, t, columns, event, share=SETTLED_SHARE):
@@ -446,26 +465,38 @@ class Characteriser:
                                     f"({', '.join(f'{output} {delay:.4g} ns' for output, delay in delays.items())})")
         return delays
 
-    def recovery_trial(self, pin, kind, clock_slew, pin_slew, offset):
-        """The pin is released offset before the rising clock (recovery) or offset after it
-        (removal); the expected end state is the one that a settled release gives."""
+    def recovery_trial(self, pin, kind, clock_slew, pin_slew, offset, length=None):
+        """The pin is released offset before the rising clock (recovery) or offset after it (removal),
+        the clock's and the pin's 50 % crossings apart. With no length the pin is asserted from the
+        operating point on; with a length it is asserted for that time (50 % to 50 %, a triangle where
+        narrower than its ramp) from the other state, which the other pin set and released. The
+        expected end state is the one that a settled release gives."""
         ff = self.ff
         clock_ramp, pin_ramp = ramp_of(clock_slew), ramp_of(pin_slew)
         q = 1 if pin == ff.preset else 0
-        levels = self.idle()
-        levels[pin] = 1 - self.released(pin)
         load = self.spec.loads[CONSTRAINT_LOAD]
-        release = -offset if kind == "recovery" else offset
-        clock_at = START + max(clock_ramp / 2, pin_ramp / 2 - release)
-        release_at = clock_at + release
-        points = {name: [(0.0, float(level))] for name, level in levels.items()}
+        lead = offset if kind == "recovery" else -offset
+        high = bool(self.released(pin))
+        if length is None:
+            levels = self.idle()
+            levels[pin] = 1 - self.released(pin)
+            points = {name: [(0.0, float(level))] for name, level in levels.items()}
+            release_at = START + max(pin_ramp / 2, clock_ramp / 2 - lead)
+            points[pin] += [(release_at - pin_ramp / 2, float(not high)), (release_at + pin_ramp / 2, float(high))]
+            history = "asserted from the operating point"
+        else:
+            line = self.start(1 - q, load_pf=load)
+            points = {name: list(wave) for name, wave in line.points.items()}
+            begin = line.now + max(0.0, clock_ramp / 2 - lead - pin_ramp / 2 - length)
+            points[pin] += pulse_points(begin, length, pin_ramp, not high)
+            release_at = begin + pin_ramp / 2 + length
+            history = f"asserted for {length * 1e9:.6g} ns from state {1 - q}"
+        clock_at = release_at + lead
         points[ff.clock] += [(clock_at - clock_ramp / 2, 0.0), (clock_at + clock_ramp / 2, 1.0)]
-        high = float(self.released(pin))
-        points[pin] += [(release_at - pin_ramp / 2, 1.0 - high), (release_at + pin_ramp / 2, high)]
         stop = max(clock_at + clock_ramp, release_at + pin_ramp) + settle_time(self.spec, load)
         q_end = ff.next(q) if kind == "recovery" else q
         name = (f"{kind} of {pin} against rising {ff.clock}, {ff.clock} slew {clock_slew} ns, {pin} slew "
-                f"{pin_slew} ns, {offset * 1e9:.6g} ns")
+                f"{pin_slew} ns, {history}, {offset * 1e9:.6g} ns")
         trial = Trial(name, points, {output: load for output in self.spec.outputs}, stop,
                       step_of(self.spec, load, self.step_scale), [], q_end)
         return trial
@@ -497,14 +528,7 @@ class Characteriser:
             line = self.start(q, clock=clock, load_pf=load)
             q_end = 0
         begin = line.now
-        base = float(not high)
-        if width >= ramp:
-            pulse = [(begin, base), (begin + ramp, 1 - base), (begin + width, 1 - base), (begin + width + ramp, base)]
-        else:
-            rise = (width + ramp) / 2
-            peak = rise / ramp
-            top = peak if high else 1 - peak
-            pulse = [(begin, base), (begin + rise, top), (begin + 2 * rise, base)]
+        pulse = pulse_points(begin, width, ramp, high)
         points = {name: list(wave) for name, wave in line.points.items()}
         points[pin] += pulse
         stop = pulse[-1][0] + settle_time(self.spec, load)
@@ -560,6 +584,15 @@ class Characteriser:
         except search.SearchError as error:
             raise CharacteriseError(f"{self.spec.name} at {self.corner.name}, {what}: {error}") from None
         return found
+
+    def find_above(self, make, value, highest, what):
+        """value itself where a trial there passes, or else the least passing value above it, searched
+        with value as the failing end."""
+        try:
+            return search.at_least(lambda offset: self.judge(make(offset)), value, RELEASE_STEP, highest,
+                                   ABSOLUTE_RESOLUTION, RELATIVE_RESOLUTION, MOST_STEPS)
+        except search.SearchError as error:
+            raise CharacteriseError(f"{self.spec.name} at {self.corner.name}, {what}: {error}") from None
 
 
 def grid():
@@ -709,46 +742,93 @@ def async_kind(spec, pin, output):
 def constraints_part(work, only=None):
     spec, ff = work.spec, work.ff
     slews = [cells.SLEWS_NS[k] for k in CONSTRAINT_SLEWS]
-    out = []
-    for pin in (ff.preset, ff.clear):
-        for kind in ("recovery", "removal"):
-            values = np.zeros((3, 3))
-            steps = 0
-            guess = None
-            for a, clock_slew in enumerate(slews):
-                for b, pin_slew in enumerate(slews):
-                    span = ramp_of(clock_slew) + ramp_of(pin_slew)
-                    width = 50e-12 if guess is not None else span / 2 + 0.2e-9
-                    found = work.find(lambda offset: work.recovery_trial(pin, kind, clock_slew, pin_slew, offset),
-                                      guess if guess is not None else 0.0, width, -(span + 3e-9), span + 3e-9,
-                                      f"{kind} of {pin}, {ff.clock} slew {clock_slew} ns, {pin} slew {pin_slew} ns")
-                    values[a, b] = found.passing * 1e9
-                    steps += found.steps
-                    guess = found.passing
-            out.append({"pin": pin, "related": ff.clock, "type": f"{kind}_rising", "index_1": slews,
-                        "index_2": slews, "rise_constraint": values.tolist(), "trials": steps})
 
-    # pulse widths of the clock, high first, so that the low pulse is judged between high phases of
-    # that width, and of the clear and preset
-    widths = {}
+    # pulse widths first, because every recovery and removal must hold after a pulse of the least width: the
+    # clock's high pulse, then its low pulse between high phases of that width, then the preset and clear
+    widths = []
+    high_widths = {}
     for pin, high in ((ff.clock, True), (ff.clock, False), (ff.preset, bool(ff.preset_active)),
                       (ff.clear, bool(ff.clear_active))):
         if pin == ff.clock and high:
             values, states, steps = pulse_width(work, pin, high, slews, limit=HIGH_DEGRADE_PCT)
-            widths = dict(zip(slews, values))
+            high_widths = dict(zip(slews, values))
         elif pin == ff.clock:
-            values, states, steps = pulse_width(work, pin, high, slews, high_widths=widths)
+            values, states, steps = pulse_width(work, pin, high, slews, high_widths=high_widths)
         else:
             values, states, steps = pulse_width(work, pin, high, slews)
         key = "rise_constraint" if high else "fall_constraint"
-        entry = next((item for item in out if item["pin"] == pin and item["type"] == "min_pulse_width"), None)
+        entry = next((item for item in widths if item["pin"] == pin), None)
         if entry is None:
             entry = {"pin": pin, "related": pin, "type": "min_pulse_width", "index_1": slews, "trials": 0}
-            out.append(entry)
+            widths.append(entry)
         entry[key] = values
         entry[key + "_side"] = states
         entry["trials"] += steps
-    return out
+
+    out = []
+    for pin in (ff.preset, ff.clear):
+        active = ff.preset_active if pin == ff.preset else ff.clear_active
+        key = "rise_constraint" if active else "fall_constraint"
+        [entry] = [item for item in widths if item["pin"] == pin]
+        least = dict(zip(slews, entry[key]))
+        for kind in ("recovery", "removal"):
+            values, worst, steps = release_table(work, pin, kind, slews, least)
+            out.append({"pin": pin, "related": ff.clock, "type": f"{kind}_rising", "index_1": slews,
+                        "index_2": slews, "rise_constraint": values, "rise_constraint_history": worst,
+                        "trials": steps})
+    return out + widths
+
+
+def histories(least_ns, slew_ns):
+    """Name and length in s of each history of a clear or preset pin whose least width is least_ns: from
+    the operating point (no length), pulses of each of PULSE_FACTORS times the least width, and a long
+    pulse."""
+    pulses = [(f"{factor:g} x min_pulse_width", factor * least_ns * 1e-9) for factor in PULSE_FACTORS]
+    return [(SETTLED, None)] + pulses + [(LONG, longest(slew_ns))]
+
+
+def release_table(work, pin, kind, slews, least):
+    """Recovery or removal of the pin against the rising clock over the clock's slews (rows) and the
+    pin's (columns), each point the worst over the histories of the pin: asserted from the operating
+    point, for its least width ({slew: ns}) times each of PULSE_FACTORS, and for a long pulse. The
+    history that is likely worst is searched first, from the previous point's value, and every other
+    history is tried at the value found and searched upwards from it where it fails. Returns the
+    table in ns, the history of each point and the transient count."""
+    ff = work.ff
+    values = np.zeros((3, 3))
+    worst_of = [[None] * 3 for _ in slews]
+    steps = 0
+    guess = None
+    for a, clock_slew in enumerate(slews):
+        for b, pin_slew in enumerate(slews):
+            if pin_slew not in least:
+                raise CharacteriseError(f"{work.spec.name}: no pulse width of {pin} at slew {pin_slew} ns")
+            candidates = histories(least[pin_slew], pin_slew)
+            # the shortest pulse sets most recoveries and the long one most removals, so each is searched first
+            first = candidates[1] if kind == "recovery" else candidates[-1]
+            ordered = [first] + [candidate for candidate in candidates if candidate != first]
+            span = ramp_of(clock_slew) + ramp_of(pin_slew)
+            lowest, highest = -(span + 3e-9), span + 3e-9
+            what = f"{kind} of {pin}, {ff.clock} slew {clock_slew} ns, {pin} slew {pin_slew} ns"
+
+            def make(length):
+                return lambda offset: work.recovery_trial(pin, kind, clock_slew, pin_slew, offset, length)
+
+            name, length = ordered[0]
+            width = RELEASE_STEP if guess is not None else span / 2 + 0.2e-9
+            found = work.find(make(length), guess if guess is not None else 0.0, width, lowest, highest,
+                              f"{what}, {name}")
+            value, worst = found.passing, name
+            steps += found.steps
+            for name, length in ordered[1:]:
+                found = work.find_above(make(length), value, highest, f"{what}, {name}")
+                steps += found.steps
+                if found.passing > value:
+                    value, worst = found.passing, name
+            values[a, b] = value * 1e9
+            worst_of[a][b] = worst
+            guess = value
+    return values.tolist(), worst_of, steps
 
 
 def pulse_width(work, pin, high, slews, sides=(0, 1), limit=DEGRADE_PCT, high_widths=None):

@@ -39,11 +39,13 @@ A cell whose entry in cells/library.toml has an `ff` group, written as Liberty's
 | energy | each event less the input's own energy and the charged load's C V^2, shared equally by the two outputs that it switches; an input's own energy is that of an edge that changes no output (the clock's rise under a held preset, its fall in normal operation) |
 | windows | every edge is followed by 2.5 ns and five time constants of 30 kohm per unit of drive at the load, and the outputs must have settled within 1 % of their rails |
 | time step | at most a tenth of that time constant, and no less than 20 ps; ngspice refines it at every corner of the sources and on every edge |
-| recovery, removal | of clear and preset against the rising clock, 3 by 3 tables over the clock's and the pin's slews 0.01, 0.1225 and 1.5 ns, outputs at 9.1 fF |
+| recovery, removal | of clear and preset against the rising clock, 3 by 3 tables over the clock's and the pin's slews 0.01, 0.1225 and 1.5 ns, outputs at 9.1 fF, each point the worst over six histories of the pin |
 | pulse widths | clock high and low from either stored state, clear and preset low at either clock level, each the widest of its sides, at the same three slews; a pulse narrower than its ramp is a triangle with the same slopes |
 | leakage | every static state at both clock levels, each held for 1 ms in a transient, with gmin 1e-15 S |
 
-A constraint is the least offset or width at which every output lies within 10 % of its rail at the end of the trial, found by bisection. The search for a recovery or removal tries the previous table point's value plus and minus 50 ps (0.2 ns and half the ramps for the first point), and the search for a pulse width tries 0.2 ns and half the ramp, plus and minus 0.1 ns and half the ramp. It widens the bracket until one end fails and the other passes, and halves it until it is no wider than 0.5 ps or 10 % of the value. A search of more than 24 transients, or one whose end never fails or never passes, stops the job with the cell, the corner and the table point. The table takes the passing end, so that signoff's arcs check finds the cell working at the table's value and disturbed 30 % short of it. Bisection assumes that the result changes once across the bracket, and it cannot see a second change that no trial falls on.
+A constraint is the least offset or width at which every output lies within 10 % of its rail at the end of the trial, found by bisection. The search for a recovery or removal tries the previous table point's value plus and minus 50 ps (0.2 ns and half the ramps for the first point), and the search for a pulse width tries 0.2 ns and half the ramp, plus and minus 0.1 ns and half the ramp. It widens the bracket until one end fails and the other passes, and halves it until it is no wider than 0.5 ps or 10 % of the value. A search of more than 24 transients, or one whose end never fails or never passes, stops the job with the cell, the corner and the table point. The table takes the passing end, so that the cell works at the table's value. Bisection assumes that the result changes once across the bracket, and it cannot see a second change that no trial falls on.
+
+A clear or preset reaches Q and Q_N before the master has taken the new state from the inner copy of Q_N, so a rising clock edge soon after a short pulse can still find the old state in the master. A recovery or removal therefore depends on how long the pin was asserted, and each table point is the worst over six histories of the pin: asserted from the operating point, and asserted from the other state, which the other pin set and released, for 1, 1.5, 2 and 3 times its min_pulse_width at the pin's slew and for 5 ns and two ramps. The widths are found first for this reason. The recovery searches the pulse of the min_pulse_width first and the removal the long pulse, each from the previous point's value. Every other history is then tried once at the value found, and a history that fails there is searched upwards from that value, so the table's value passes after all six. Pulses of other lengths, and pulses that begin while the clock is high, are not simulated. A recovery set by the shortest pulse lies far above the value from the operating point, and signoff's arcs check, which starts each recovery from the operating point, calls the recovery of CLR_B too long for that reason (signoff/pending).
 
 A pulse width must also keep the delay of every output that the pulse moves at most 4 % longer than after a long pulse (5 ns and two ramps) with the same slew, load and side. Near the functional limit the flip-flop still toggles, but its clock-to-output delay grows far beyond the Liberty's tables, which are measured with the master settled. The delay runs from the 50 % crossing of the rising clock edge, which ends a low pulse and starts a high one, or of the leading edge of a clear or preset pulse, to the output's last 50 % crossing. The long pulse is simulated once for each pin, side and slew, and it stops the job if its outputs do not reach their new levels, as does a trial whose outputs end at their levels with no crossing to time. The limit is 1 % inside the 5 % that the project allows, so that it also holds between the table's slews. The clock's two widths are found together. The high pulse is found first, at half the limit (2 %), and the low pulse is then judged in the fastest clock that both widths allow: a toggling rising edge, a high phase of the high width, the low pulse, the timed rising edge and a second high phase of the high width. Its delays carry the push-out of both phases, and must stay within 4 % of the long pulse's, so that every clock that the two widths allow meets the tables. The Liberty's min_pulse_width groups carry the figure as violation_delay_degrade_pct, as the kit's constraint groups do, and recovery and removal keep the functional rule alone.
 
@@ -54,7 +56,7 @@ The assertion of the preset with the clear held is slower than with the clear re
 signoff's arcs check simulates one point of each delay and slew table again, and the energy, pin capacitance and leakage. Two tests of the project's own compare other figures:
 
 - tests/characterise/test_second_simulation.py runs udm_inv_1 at tt again at slew index 3 and load index 3 with a tenth of the time step. Delay and slew must agree within 1 % or 1 ps and the energy within 2 %.
-- tests/characterise/test_sequential_second_simulation.py searches the recovery of PRE_B and the CLK low pulse of udm_tffpc_1 at tt again, at the middle of the tables, with a tenth of the time step and a resolution ten times finer. Each must agree with the table within 12 % or 2 ps, and must differ from the removal and the high pulse by more than that, so that a swapped table is caught. It also simulates again the preset's release with the clear held (PRE_B to Q falling), which signoff's arcs check does not reach.
+- tests/characterise/test_sequential_second_simulation.py searches the recovery of PRE_B and the CLK low pulse of udm_tffpc_1 at tt again, at the middle of the tables, with a tenth of the time step and a resolution ten times finer, the recovery after the history that set the table's point. Each must agree with the table within 12 % or 2 ps, and must differ from the removal and the high pulse by more than that, so that a swapped table is caught. The recovery must also hold at the table's value after each of the other five histories. It also simulates again the preset's release with the clear held (PRE_B to Q falling), which signoff's arcs check does not reach.
 - tests/characterise/test_input_capacitance.py compares the capacitance of pin A of udm_inv_1 at tt with a gate-area estimate from the kit's BSIM4 parameters (toxe, dlc, cgso, cgdo, cf) and the extracted wiring capacitance of the net.
 
 The extracted-netlist sizing decks of udm_nand2_1 (benches/sizing/nand2_extracted_tt.sp and _ss.sp) measure the same delays at 80 ps and 10 fF with their own ngspice measures, and give 129.8 ps rise and 121.0 ps fall for input A at tt, where the tt Liberty interpolates 129.8 ps and 121.0 ps.
