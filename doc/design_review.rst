@@ -51,17 +51,17 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - CI overruns 60 minutes on 2 cores. The plan's stages summed to 65 minutes before sign-off, the flip-flop needs about 630 transients per corner, and a fault whose build reruns everything adds two hours.
      - serious
      - Stage budgets that sum to 50 minutes, at most 2,000 transients per corner, flip-flop jobs first and one thread for each ngspice. The build of each fault regenerates only the patched cell.
-     - .ci/run prints each stage's time against its budget, the liberty step refuses more than 2,000 transients per corner (tests/characterise/test_command.py), and each ngspice runs one thread through a .spiceinit with num_threads=1. The flip-flop's two jobs for each corner start before every other job. After the repair of udm_tffpc_1 the library takes 865 transients at tt and 869 at ss, 669 and 673 of them for the flip-flop. A clean clone of commit d7b33ec on 2 cores (taskset -c 0,1) took 1,125 s in total, 265 s of it for characterisation, 51 s for the block flow, 112 s for the ff run, 168 s for the unit tests and 496 s for the sign-off run and reports, in which signoff reported the faults check at 260 s. The header's fault is not built yet (``plan:fault:header_gate_contact_removed``).
+     - .ci/run prints each stage's time against its budget, the liberty step refuses more than 2,000 transients per corner (tests/characterise/test_command.py), and each ngspice runs one thread through a .spiceinit with num_threads=1. The flip-flop's two jobs for each corner start before every other job. The library takes 1,121 transients at tt and 1,086 at ss, 925 and 890 of them for the flip-flop, whose recovery and removal are searched after six histories of the pin. A clean clone of commit 98bc99f on 2 cores (taskset -c 0,1) took 3,010 s in total, 10 s over the budget of 50 minutes, with 850 s for characterisation, 148 s for the block stage, 246 s for the ff run, 389 s for the unit tests and 1,311 s for the sign-off run and reports, 291 s over their budget, in which signoff reported the faults check at 726 s. The block, ff and unit-test stages, whose work this commit hardly changes, took 2.2 to 2.9 times as long as in the clean-clone run of commit d7b33ec on 2 cores (51 s, 112 s and 168 s). The header's fault is not built yet (``plan:fault:header_gate_contact_removed``).
    * - R9
      - On the extracted block the monitor bench takes about 20 s of wall time per simulated ns. Watching divide-by-64 outputs at every address would take hours and exceed the 30-minute bench limit of signoff.
      - serious
      - The monitor bench watches inner nets in windows of at most 20 ns per corner, and the dividers divide by 32. The full divide chain and every address are simulated at gate level with Liberty delays, and a bench of two flip-flops runs at ring rate.
-     - The monitor bench runs one window of 20 ns per corner on the block with its two dividers. With the repaired flip-flop its ngspice took 108 s at tt and at ss in the sign-off run of make check on 8 cores. In the clean-clone run of commit d7b33ec on 2 cores it took 113 s at tt and at ss side by side. It judges the first two stages of each divider from one high time each (rows ``monitor_RING_div1`` and ``monitor_RING_div2``). At ss the second stage of the NAND2 ring falls 3.5 ring periods after en, past the window, so that row is judged at tt only. tests/block/test_gate_level.py simulates both dividers, rst_b and both addresses of sel[0] at gate level with SDF from OpenSTA on the tt and ss Liberty and the routed SPEF, and finds every mon_out period exactly 32 periods of the selected ring. The bench tff_pair clocks two udm_tffpc_1 of a ripple divider at 386 MHz for 44 ns, and each stage divides by exactly two at tt and ss, in about 21 s per corner. The other fourteen addresses wait for the selection (``plan:block:selection``).
+     - The monitor bench runs one window of 20 ns per corner on the block with its two dividers. Its ngspice took 296 s at tt and 298 s at ss, side by side, in the clean-clone run of commit 98bc99f on 2 cores. It judges the first two stages of each divider from one high time each (rows ``monitor_RING_div1`` and ``monitor_RING_div2``). At ss the second stage of the NAND2 ring falls 3.5 ring periods after en, past the window, so that row is judged at tt only. tests/block/test_gate_level.py simulates both dividers, rst_b and both addresses of sel[0] at gate level with SDF from OpenSTA on the tt and ss Liberty and the routed SPEF, and finds every mon_out period exactly 32 periods of the selected ring. The bench tff_pair clocks two udm_tffpc_1 of a ripple divider at 386 MHz for 44 ns, and each stage divides by exactly two at tt and ss, in 52 s per corner in the same run. The other fourteen addresses wait for the selection (``plan:block:selection``).
    * - R10
      - A divide-by-2 source runs at 0.5 to 1.2 GHz, far above the 50 MHz pad limit, and an x1 NAND cannot drive the pad net.
      - serious
      - The divide-by-2 source is dropped. Every mon_out source is driven by udm_inv_4 and must stay under the pad limit at ff with the pad load on mon_out, which the project's own run checks until ff is a sign-off corner.
-     - The limit is the row ``mon_out_max_frequency_ff`` of signoff/udmon.limits.toml. Sign-off has no ff corner, so the row stands on signoff/pending, and tools/block/ff_frequency.py judges it in ``make check`` from its own ngspice run of the extracted block at ff, 1.95 V and -40 C. In the clean-clone run of commit d7b33ec it found 15.42 MHz from the inverter ring and 10.54 MHz from the NAND2 ring, each ring over 32, and tests/block/test_ff_frequency.py requires a source at 51 MHz to fail and one at 49 MHz to pass. udm_inv_4 drives mon_out.
+     - The limit is the row ``mon_out_max_frequency_ff`` of signoff/udmon.limits.toml. Sign-off has no ff corner, so the row stands on signoff/pending, and tools/block/ff_frequency.py judges it in ``make check`` from its own ngspice run of the extracted block at ff, 1.95 V and -40 C. In the clean-clone run of commit 98bc99f it found 15.42 MHz from the inverter ring and 10.56 MHz from the NAND2 ring, each ring over 32, and tests/block/test_ff_frequency.py requires a source at 51 MHz to fail and one at 49 MHz to pass. udm_inv_4 drives mon_out.
    * - R11
      - A balanced NOR2 needs about 2.3 times the kit's area and a balanced decoder more than 1.3 times. The imbalance of NAND4 moves by 26 to 30 % between tt and ss, so the target cannot hold at both corners.
      - serious
@@ -136,7 +136,7 @@ The findings of "Design review of the release-1 plan" are the failing cases foun
      - Without dividers the 50 MHz limit of R10 fails: at ff mon_out carries 520.6 MHz from the inverter ring and 348.6 MHz from the NAND2 ring. Divided by 32 they would be 16.3 and 10.9 MHz.
      - minor
      - Each ring drives a ripple divider of five udm_tffpc_1, and mon_out carries the divided rings.
-     - tools/block/ff_frequency.py on the extracted block at ff, in the clean-clone run of commit d7b33ec: the inverter ring runs at 493.57 MHz and the NAND2 ring at 337.13 MHz, so the sources run at 15.42 and 10.54 MHz. The rings are slower than in the review's run, because the first divider stage's CLK pin loads each ring's last stage.
+     - tools/block/ff_frequency.py on the extracted block at ff, in the clean-clone run of commit 98bc99f: the inverter ring runs at 493.53 MHz and the NAND2 ring at 338.03 MHz, so the sources run at 15.42 and 10.56 MHz. The rings are slower than in the review's run, because the first divider stage's CLK pin loads each ring's last stage.
    * - R26
      - A change of sel[0] while the rings run cuts the current pulse on mon_out short. At tt, sel falling gave a low pulse of 233 ps that reached only 0.236 V, against a half period of 1295 ps. mon_out never stuck.
      - minor

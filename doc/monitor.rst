@@ -65,7 +65,7 @@ runs the flow in build/block and leaves udm_monitor.odb, udm_monitor.gds, udm_mo
 Results
 -------
 
-The figures below are from ``bash .ci/run`` on a clean clone of commit d7b33ec with an empty HOME on 2 cores (taskset -c 0,1), with the repaired udm_tffpc_1. The tt and ss frequencies are those of the sign-off run's monitor bench on the routed block as ``signoff extract`` writes it. The ff frequencies are those of tools/block/ff_frequency.py in the same run. The Liberty figures are those of tools/block/ring_frequency.py on the same run's tt and ss Liberty and the flow's SPEF, the sum over the stages of the rise and fall delays at each stage's load (the input capacitance of the pins it drives and its routed wire), with each input slew taken from the stage before. Each source on mon_out runs at its ring's frequency over 32.
+The figures below are from ``bash .ci/run`` on a clean clone of commit 98bc99f with an empty HOME on 2 cores (taskset -c 0,1). The tt and ss frequencies are those of the sign-off run's monitor bench on the routed block as ``signoff extract`` writes it. The ff frequencies are those of tools/block/ff_frequency.py in the same run. The Liberty figures are those of tools/block/ring_frequency.py on the same run's tt and ss Liberty and the flow's SPEF, the sum over the stages of the rise and fall delays at each stage's load (the input capacitance of the pins it drives and its routed wire), with each input slew taken from the stage before. Each source on mon_out runs at its ring's frequency over 32.
 
 .. list-table::
    :header-rows: 1
@@ -79,22 +79,22 @@ The figures below are from ``bash .ci/run`` on a clean clone of commit d7b33ec w
      - Liberty, ss
      - Source at ff (MHz)
    * - inverter ring
-     - 493.57
-     - 366.18
-     - 401.52
-     - 235.88
-     - 265.80
+     - 493.53
+     - 366.15
+     - 401.49
+     - 235.86
+     - 265.79
      - 15.42
    * - NAND2 ring
-     - 337.13
-     - 245.16
-     - 272.61
-     - 150.74
-     - 170.29
-     - 10.54
+     - 338.03
+     - 245.80
+     - 273.57
+     - 151.12
+     - 170.89
+     - 10.56
 
-The rings run 9 to 12 % slower than the Liberty sum. After the sign-off run of ``make check``, tests/benches/test_ring_frequency.py reads the monitor bench's ring frequencies at tt and ss from that run's logs and requires each within 20 % of its own Liberty sum and further than 20 % from the other ring's, so that a factor of 2 or the two rings' figures exchanged fail. The first divider stage's CLK pin (2.45 fF at tt in the Liberty) loads each ring's last stage, so the inverter ring runs 5 % slower at tt than on the block without dividers (385.97 MHz). Before the flip-flop's repair the pin took 7.2 fF and the inverter ring ran at 350.82 MHz at tt and 225.75 MHz at ss, and the NAND2 ring at 238.62 and 146.93 MHz. The slowest source at ss is the NAND2 ring's at 4.71 MHz, and the fastest at ff the inverter ring's at 15.42 MHz, against the limits of at least 1 MHz at ss and at most 50 MHz at ff.
+The rings run 9 to 12 % slower than the Liberty sum. After the sign-off run of ``make check``, tests/benches/test_ring_frequency.py reads the monitor bench's ring frequencies at tt and ss from that run's logs and requires each within 20 % of its own Liberty sum and further than 20 % from the other ring's, so that a factor of 2 or the two rings' figures exchanged fail. The first divider stage's CLK pin (2.45 fF at tt in the Liberty) loads each ring's last stage, so the inverter ring runs 5 % slower at tt than on the block without dividers (385.97 MHz). Before the flip-flop's repair the pin took 7.2 fF and the inverter ring ran at 350.82 MHz at tt and 225.75 MHz at ss, and the NAND2 ring at 238.62 and 146.93 MHz. The slowest source at ss is the NAND2 ring's at 4.72 MHz, and the fastest at ff the inverter ring's at 15.42 MHz, against the limits of at least 1 MHz at ss and at most 50 MHz at ff.
 
-At gate level, with SDF that OpenSTA writes from the same Liberty and SPEF, tests/block/test_gate_level.py finds every mon_out period exactly 32 periods of the selected ring at tt and ss. Its rings run at 405.79 and 270.98 MHz at tt and 268.66 and 170.06 MHz at ss, within 1.1 % of the Liberty sum.
+At gate level, with SDF that OpenSTA writes from the same Liberty and SPEF, tests/block/test_gate_level.py finds every mon_out period exactly 32 periods of the selected ring at tt and ss. Its rings run at 405.79 and 272.01 MHz at tt and 268.66 and 170.64 MHz at ss, within 1.1 % of the Liberty sum.
 
-The die is 47.82 um by 47.82 um (2,286 um2) and the core 43.24 um by 40.80 um (1,764 um2), with the cells taking 672 um2 and the taps 31 um2, 40 % of the core. In the same run the block flow took 51 s to a routed database, and the monitor bench's ngspice took 113 s at tt and at ss, the two corners running side by side.
+The die is 47.82 um by 47.82 um (2,286 um2) and the core 43.24 um by 40.80 um (1,764 um2), with the cells taking 672 um2 and the taps 31 um2, 40 % of the core. In the same run the block stage took 148 s to a routed and extracted block, and the monitor bench's ngspice took 296 s at tt and 298 s at ss, the two corners running side by side.
