@@ -34,7 +34,7 @@ The addresses follow the plan's source table (0 the inverter ring, 1 the NAND2 r
 Operation
 ---------
 
-en must be low while the supply ramps. A ring whose enable is high during the ramp starts with several edges at once and keeps them: in tests/block/test_start_up.py, with the supply ramped in 1 ns at ss, both rings ran at three times their frequency (780 and 468 MHz) to the end of the run. For the same reason a ring is stopped by holding en low for at least one period of the slowest ring at ss (6.4 ns, the NAND2 ring), so that every stage settles before en rises again. A low pulse of 600 ps on en left both rings at three times their frequency, while a low time of 6.4 ns restarted them with one edge.
+en must be low while the supply ramps. A ring whose enable is high during the ramp can start with several edges at once and keep them: in tests/block/test_start_up.py, with the supply ramped in 1 ns at ss, the inverter ring ran at three times its frequency to the end of the run. For the same reason a ring is stopped by holding en low for at least one period of the slowest ring at ss (6.4 ns, the NAND2 ring), so that every stage settles before en rises again. A low pulse of 600 ps on en left both rings at three times their frequency, while a low time of 6.4 ns restarted them with one edge.
 
 rst_b low clears every divider stage, so Q of each last stage is low and mon_out is high. After rst_b rises, each divider counts the rising edges of its ring's last stage, and its first edge on mon_out comes 16 ring periods later (about 41 ns at tt for the inverter ring). rst_b must rise at least the recovery time of udm_tffpc_1's CLR_B before a rising ring edge, or that edge may be missed. The tester releases rst_b while en is still low to avoid this.
 
